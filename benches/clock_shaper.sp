@@ -5,7 +5,7 @@ clock_shaper: ck1 and ck3 timing and levels, clk_seq run, stop and restart, supp
 .include ../build/xschem/preamp.spice
 .include ../build/xschem/cml_latch.spice
 .include ../build/xschem/dac_switch.spice
-.include ../spice/comparator.spice
+.include ../spice/core.spice
 
 .param vdd=1.2
 .param sine_amplitude=0.4 f_clock=3.256e9
@@ -38,8 +38,7 @@ vtank tank_source 0 {vdd}
 vtank_step step_source 0 pulse({vdd-0.01} {vdd+0.01} 0 50p 50p 1.5n 3n)
 rtank_p tank_source tank_p 100
 rtank_n step_source tank_n 100
-xcomparator vdd 0 tank_p tank_n ck1p ck1n ck3p ck3n ib_cmp dp dn comparator
-xswitch vdd 0 en ib_sw dp dn ck1p ck1n isrc switch_p switch_n dout dclk dac_switch
+xcore vdd 0 en tank_p tank_n ck1p ck1n ck3p ck3n ib_cmp ib_sw isrc switch_p switch_n dout dclk core
 rswitch_p vdd switch_p 100
 rswitch_n vdd switch_n 100
 rsink isrc 0 6k

@@ -1,6 +1,6 @@
 kresa whole loop: wake-up, replica at 806 MHz, applied level and power
 .include ../spice/kresa.spice
-.include ../spice/comparator.spice
+.include ../spice/core.spice
 .include ../spice/sequencer.spice
 .include ../spice/inductor.spice
 .include ../trim/trim.spice
@@ -55,20 +55,20 @@ set wr_vecnames
 save v(dout) v(dclk) v(valid) v(xdut.clk_seq) i(vvdd)
 + @n.xdut.xgm.xm1.nsg13_lv_nmos[ids] @n.xdut.xgm.xm2.nsg13_lv_nmos[ids]
 + @n.xdut.xtank.xmcrossp.nsg13_lv_nmos[ids] @n.xdut.xtank.xmcrossn.nsg13_lv_nmos[ids]
-+ @n.xdut.xswitch.xm29.nsg13_lv_nmos[ids] @n.xdut.xswitch.xm30.nsg13_lv_nmos[ids]
++ @n.xdut.xcore.xswitch.xm29.nsg13_lv_nmos[ids] @n.xdut.xcore.xswitch.xm30.nsg13_lv_nmos[ids]
 + @n.xdut.xgm.xmdiode.nsg13_lv_nmos[ids] @n.xdut.xtank.xmdiode.nsg13_lv_nmos[ids]
-+ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(xdut.dp) v(xdut.dn)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(xdut.xcore.dp) v(xdut.xcore.dn)
 tran 1p 235n 0 2p
 let isupply = i(vvdd)
 let igm_p = @n.xdut.xgm.xm1.nsg13_lv_nmos[ids]
 let igm_n = @n.xdut.xgm.xm2.nsg13_lv_nmos[ids]
 let iq_p = @n.xdut.xtank.xmcrossp.nsg13_lv_nmos[ids]
 let iq_n = @n.xdut.xtank.xmcrossn.nsg13_lv_nmos[ids]
-let isink = @n.xdut.xswitch.xm29.nsg13_lv_nmos[ids] + @n.xdut.xswitch.xm30.nsg13_lv_nmos[ids]
+let isink = @n.xdut.xcore.xswitch.xm29.nsg13_lv_nmos[ids] + @n.xdut.xcore.xswitch.xm30.nsg13_lv_nmos[ids]
 let ib_gm = @n.xdut.xgm.xmdiode.nsg13_lv_nmos[ids]
 let ib_q = @n.xdut.xtank.xmdiode.nsg13_lv_nmos[ids]
 wrdata loop.dat v(dout) v(dclk) v(valid) v(xdut.clk_seq) isupply igm_p igm_n iq_p iq_n isink ib_gm ib_q
-+ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(xdut.dp) v(xdut.dn)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(xdut.xcore.dp) v(xdut.xcore.dn)
 let enable_at = 20e-9
 let record_from = 150e-9
 * tails by design: gm 16 ib_gm; tank 15 ib_q plus half of ib_q a code step

@@ -220,8 +220,8 @@ def waves_commands(name, stop):
 let vck1 = v(ck1p)-v(ck1n)
 let vck3 = v(ck3p)-v(ck3n)
 let vin = v(inp)-v(inn)
-let vpre = v(xcmp.pre_p)-v(xcmp.pre_n)
-let vg = v(dp)-v(dn)
+let vpre = v(xcore.pre_p)-v(xcore.pre_n)
+let vg = v(xcore.dp)-v(xcore.dn)
 wrdata {name}.dat {' '.join(SAVED)}
 """
 
@@ -311,8 +311,7 @@ xsource vdd vss en dac_sin ib_dac ib_ipk isrc dac_source
 * tank-like source, common mode at vdd
 {source_lines()}
 
-xcmp vdd vss inp inn ck1p ck1n ck3p ck3n ib_cmp dp dn comparator
-xsw vdd vss en ib_sw dp dn ck3p ck3n isrc tank_p tank_n dout dclk dac_switch
+xcore vdd vss en inp inn ck1p ck1n ck3p ck3n ib_cmp ib_sw isrc tank_p tank_n dout dclk core
 cdout dout 0 20f
 cdclk dclk 0 20f
 
@@ -321,8 +320,6 @@ xwire_ck1p ck1p vss cparasitic c=15f
 xwire_ck1n ck1n vss cparasitic c=15f
 xwire_ck3p ck3p vss cparasitic c=15f
 xwire_ck3n ck3n vss cparasitic c=15f
-xwire_dp dp vss cparasitic c=10f
-xwire_dn dn vss cparasitic c=10f
 xwire_isrc isrc vss cparasitic c=10f
 
 .control
@@ -398,7 +395,7 @@ def main():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not (workdir and header and netlist):
         raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    comparator = os.path.abspath("spice/comparator.spice")
+    comparator = os.path.abspath("spice/core.spice")
     os.makedirs(workdir, exist_ok=True)
 
     # COMPARATOR_CLOCKS=pulse replaces the clock shaper by full-swing pulse clocks, for design work

@@ -269,7 +269,7 @@ def main(folder):
     if math.isfinite(asked):
         print(f"applied_error_db = {abs(applied - asked):.2f}")
 
-    switched, largest = switched_at_instants(time, column(data, "v(xdut.dp)") - column(data, "v(xdut.dn)"), column(data, "isink"), start, stop)
+    switched, largest = switched_at_instants(time, column(data, "v(xdut.xcore.dp)") - column(data, "v(xdut.xcore.dn)"), column(data, "isink"), start, stop)
     print(f"switched_pct = {100 * switched / ipk:.2f}")
     print(f"switched_max_pct = {100 * largest / ipk:.2f}")
 

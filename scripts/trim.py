@@ -24,7 +24,7 @@ PERIOD = loop_post.PERIOD
 SETTLE = 40e-9
 WINDOW = 24
 FIGURES = ["vtune_trim", "q_code", "dac_phase", "gm_measured", "ipk_measured"]
-GATES = ("v(dp)", "v(dn)")
+GATES = ("v(xcore.dp)", "v(xcore.dn)")
 
 
 class TrimError(Exception):
@@ -37,7 +37,7 @@ def phase_deck(phase, input_phase, vdd):
     return f"""dac_sin phase trial
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
-.include {ROOT}/spice/comparator.spice
+.include {ROOT}/spice/core.spice
 .param f_clock=3.256e9 clock_amplitude=0.4 dac_amplitude=0.3
 vvdd vdd 0 {vdd}
 ven en_drive 0 pulse(0 {vdd} 1n 200p 200p 1 2)
@@ -57,8 +57,7 @@ rtp tp_feed tp 1.5k
 rtn tn_feed tn 1.5k
 xbias vdd 0 en bias_ok vcm ib_gm ib_q ib_cmp ib_clk ib_dac ib_ipk ib_sw bias
 xclock vdd 0 en clk_sin ib_clk stop ck1p ck1n ck3p ck3n clk_seq clock_shaper
-xcomparator vdd 0 inp inn ck1p ck1n ck3p ck3n ib_cmp dp dn comparator
-xswitch vdd 0 en ib_sw dp dn ck1p ck1n isrc tp tn dout dclk dac_switch
+xcore vdd 0 en inp inn ck1p ck1n ck3p ck3n ib_cmp ib_sw isrc tp tn dout dclk core
 xsource vdd 0 en dac_sin ib_dac ib_ipk isrc dac_source
 cdout dout 0 20f
 cdclk dclk 0 20f

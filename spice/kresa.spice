@@ -4,8 +4,7 @@
 xbias vdd vss en bias_ok vcm ib_gm ib_q ib_cmp ib_clk ib_dac ib_ipk ib_sw bias
 xgm vdd vss inp inn vcm ib_gm en_gm tp tn gm
 xtank vdd vss tp tn vtune q0 q1 q2 q3 q4 q5 en_q ib_q tank
-xcomparator vdd vss tp tn ck1p ck1n ck3p ck3n ib_cmp dp dn comparator
-xswitch vdd vss en ib_sw dp dn ck1p ck1n isrc tp tn dout dclk dac_switch
+xcore vdd vss en tp tn ck1p ck1n ck3p ck3n ib_cmp ib_sw isrc tp tn dout dclk core
 xsource vdd vss en dac_sin ib_dac ib_ipk isrc dac_source
 xclock vdd vss en clk_sin ib_clk stop ck1p ck1n ck3p ck3n clk_seq clock_shaper
 xsequencer vdd vss en bias_ok clk_seq en_gm en_q valid stop sequencer_io
@@ -13,8 +12,6 @@ xsequencer vdd vss en bias_ok clk_seq en_gm en_q valid stop sequencer_io
 * estimated wire loads
 xwire_tp tp vss cparasitic c=30f
 xwire_tn tn vss cparasitic c=30f
-xwire_dp dp vss cparasitic c=10f
-xwire_dn dn vss cparasitic c=10f
 xwire_ck1p ck1p vss cparasitic c=15f
 xwire_ck1n ck1n vss cparasitic c=15f
 xwire_ck3p ck3p vss cparasitic c=15f

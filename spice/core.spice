@@ -1,18 +1,23 @@
-.subckt comparator vdd vss inp inn ck1p ck1n ck3p ck3n ib_cmp dp dn
+* kresa core: comparator and dac switches, drawn as one cell
+.subckt core vdd vss en inp inn ck1p ck1n ck3p ck3n ib_cmp ib_sw isrc tp tn dout dclk
 xpre vdd vss inp inn pre_p pre_n ib_cmp vbn preamp
+
 * l1 and l3 are two latch cells in parallel, l2 drives only l3
 xl1a vdd vss pre_p pre_n ck1n ck1p first_p first_n vbn cml_latch
 xl1b vdd vss pre_p pre_n ck1n ck1p first_p first_n vbn cml_latch
 xl2 vdd vss first_p first_n ck1p ck1n second_p second_n vbn cml_latch
 xl3a vdd vss second_p second_n ck3n ck3p dp dn vbn cml_latch
 xl3b vdd vss second_p second_n ck3n ck3p dp dn vbn cml_latch
-* estimated wire loads
+
+xswitch vdd vss en ib_sw dp dn ck1p ck1n isrc tp tn dout dclk dac_switch
+
+* estimated wire loads, dropped once drawn
 xc1 pre_p vss cparasitic c=5f
 xc2 pre_n vss cparasitic c=5f
 xc3 first_p vss cparasitic c=5f
 xc4 first_n vss cparasitic c=5f
 xc5 second_p vss cparasitic c=5f
 xc6 second_n vss cparasitic c=5f
-xc7 dp vss cparasitic c=10f
-xc8 dn vss cparasitic c=10f
+xc7 dp vss cparasitic c=20f
+xc8 dn vss cparasitic c=20f
 .ends

@@ -174,7 +174,7 @@ class Deck(unittest.TestCase):
         self.deck = bench.deck_text("header.spice", "cells.spice", "comparator.spice")
 
     def test_gates_are_the_comparator_outputs(self):
-        self.assertIn("let vg = v(dp)-v(dn)", self.deck)
+        self.assertIn("let vg = v(xcore.dp)-v(xcore.dn)", self.deck)
         self.assertIn("xsw vdd vss en ib_sw dp dn ck3p ck3n isrc", self.deck)
         self.assertNotIn("gate_p", self.deck)
 

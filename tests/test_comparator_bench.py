@@ -175,7 +175,7 @@ class Deck(unittest.TestCase):
 
     def test_gates_are_the_comparator_outputs(self):
         self.assertIn("let vg = v(xcore.dp)-v(xcore.dn)", self.deck)
-        self.assertIn("xsw vdd vss en ib_sw dp dn ck3p ck3n isrc", self.deck)
+        self.assertIn("xcore vdd vss en inp inn ck1p ck1n ck3p ck3n ib_cmp ib_sw isrc tank_p tank_n dout dclk core", self.deck)
         self.assertNotIn("gate_p", self.deck)
 
     def test_real_cells_and_sines(self):

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed twice before circuit work, by working concrete cases through it. The first round
-is kept in the project's review table (docs/review.md, findings R1 to R12). This page keeps the cases of
+is kept in the project's review table (doc/review.md, findings R1 to R12). This page keeps the cases of
 the second round that held for the plan.
 
 .. list-table::

@@ -20,6 +20,8 @@ BAND_HZ = (770e6, 860e6)
 GUARD_HZ = (806.0e6, 814.0e6)
 GUARD_DB = 6.0
 CROSSING_WINDOW = 0.2
+FC = 2.442e9
+FLOOR_BINS = (66, 67)
 
 
 class MeasureError(Exception):
@@ -135,16 +137,61 @@ def pulse_peak(time, sink, start, stop, period=PERIOD):
     return float(numpy.median(peaks))
 
 
-def switched_at_instants(time, gates, sink, start, stop, period=PERIOD):
-    """Sink current at the nominal switching instant (the circular mean of the gate crossings), and the largest at any crossing."""
-    instants = numpy.concatenate([crossings(time, gates, 0.0), crossings(time, gates, 0.0, rising=False)])
+def gate_crossings(time, gates, start, stop):
+    instants = numpy.sort(numpy.concatenate([crossings(time, gates, 0.0), crossings(time, gates, 0.0, rising=False)]))
     instants = instants[(instants >= start) & (instants <= stop)]
     if not len(instants):
         raise MeasureError("the steering gates never cross in the record")
+    return instants
+
+
+def nominal_instant(instants, start, period=PERIOD):
+    """First switching instant at or after start: the circular mean of the gate crossings' phases."""
     angles = 2 * numpy.pi * (instants - start) / period
-    nominal = start + (math.atan2(numpy.mean(numpy.sin(angles)), numpy.mean(numpy.cos(angles))) / (2 * numpy.pi) % 1.0) * period
-    periods = numpy.arange(nominal, stop, period)
-    return float(numpy.mean(numpy.abs(numpy.interp(periods, time, sink)))), float(numpy.max(numpy.abs(numpy.interp(instants, time, sink))))
+    return start + (math.atan2(numpy.mean(numpy.sin(angles)), numpy.mean(numpy.cos(angles))) / (2 * numpy.pi) % 1.0) * period
+
+
+def switched_at_instants(time, gates, sink, start, stop, period=PERIOD, share=0.1, peak=None):
+    """Sink current at the nominal switching instant, the largest at any gate crossing, and how many crossings see more than share of the peak."""
+    instants = gate_crossings(time, gates, start, stop)
+    periods = numpy.arange(nominal_instant(instants, start, period), stop, period)
+    at_crossings = numpy.abs(numpy.interp(instants, time, sink))
+    above = int(numpy.sum(at_crossings > share * peak)) if peak is not None else None
+    return float(numpy.mean(numpy.abs(numpy.interp(periods, time, sink)))), float(numpy.max(at_crossings)), above
+
+
+def pulse_figures(time, sink, gates, start, stop, peak, period=PERIOD, centre=FC, points=64):
+    """The DAC pulse in the loop, period by period from the nominal switching instant.
+
+    Returns the mean pulse per peak (points samples), its fundamental at centre per peak, and the
+    fundamental of the periods that follow a change of decision over that of the periods that follow the
+    same decision, minus one. A period's decision is the gates' sign at its middle.
+    """
+    first = nominal_instant(gate_crossings(time, gates, start, stop), start, period)
+    begins = numpy.arange(first, stop - period, period)
+    if len(begins) < 4:
+        raise MeasureError("fewer than four whole periods of the DAC pulse in the record")
+    offsets = numpy.arange(points) * period / points
+    shapes = numpy.array([numpy.interp(begin + offsets, time, sink) for begin in begins]) / peak
+    rotor = numpy.exp(-2j * numpy.pi * centre * offsets)
+    fundamentals = numpy.mean(shapes * rotor, axis=1)
+    decisions = numpy.sign(numpy.interp(begins + period / 2, time, gates))
+    changed = decisions[1:] != decisions[:-1]
+    if not numpy.any(changed) or numpy.all(changed):
+        raise MeasureError("the decisions never change, or always do: no history to compare")
+    after_change = abs(numpy.mean(fundamentals[1:][changed]))
+    after_same = abs(numpy.mean(fundamentals[1:][~changed]))
+    mean_shape = numpy.mean(shapes, axis=0)
+    return mean_shape, float(abs(numpy.mean(mean_shape * rotor))), float(after_change / after_same - 1)
+
+
+def bins_dbc(bits, indices):
+    """Hann bins of the stream over the replica's highest bin, dB."""
+    count = len(bits)
+    spectrum = numpy.abs(numpy.fft.rfft(bits * hann(count))) ** 2
+    centre = int(round(bin_of(REPLICA_HZ, count)))
+    replica = max(spectrum[k] for k in range(centre - 2, centre + 3))
+    return [10 * math.log10(max(spectrum[k], 1e-30) / replica) for k in indices]
 
 
 def tone_amplitude(time, wave, frequency, start, stop):
@@ -252,6 +299,8 @@ def main(folder):
     print(f"line_814_db = {20 * math.log10(max(quarter_line, 1e-12)):.2f}")
     print(f"guard_db = {guard:.2f}")
     ratio = replica_ratio_db(bits)
+    for index, level in zip(FLOOR_BINS, bins_dbc(bits, FLOOR_BINS)):
+        print(f"bin{index}_dbc = {level:.2f}")
     if guard > -GUARD_DB:
         print(f"void: replica_db, the 814 MHz line stands {guard:.1f} dB from the replica ({ratio:.2f} dB read)")
     else:
@@ -269,9 +318,19 @@ def main(folder):
     if math.isfinite(asked):
         print(f"applied_error_db = {abs(applied - asked):.2f}")
 
-    switched, largest = switched_at_instants(time, column(data, "v(xdut.xcore.dp)") - column(data, "v(xdut.xcore.dn)"), column(data, "isink"), start, stop)
+    gates = column(data, "v(xdut.xcore.dp)") - column(data, "v(xdut.xcore.dn)")
+    sink = column(data, "isink")
+    switched, largest, above = switched_at_instants(time, gates, sink, start, stop, peak=ipk)
     print(f"switched_pct = {100 * switched / ipk:.2f}")
     print(f"switched_max_pct = {100 * largest / ipk:.2f}")
+    print(f"switches_above_10pct = {above}")
+
+    shape, fundamental, history = pulse_figures(time, sink, gates, start, stop, ipk)
+    print(f"pulse_fundamental_per_peak = {fundamental:.4f}")
+    print(f"pulse_history_signed_pct = {100 * history:.2f}")
+    print(f"pulse_history_pct = {abs(100 * history):.2f}")
+    numpy.savetxt(os.path.join(folder, "pulse_shape.txt"), shape, fmt="%.5f",
+                  header="mean dac pulse per peak from the switching instant, one period")
 
     supply = column(data, "isupply")
     window = (time >= start) & (time <= stop)

@@ -172,13 +172,68 @@ class Switched(unittest.TestCase):
         # the crossing due at 5 T comes at 5.3 T, where the sink is at its flat top
         late = (self.time > 4.9 * T) & (self.time < 5.3 * T)
         gates[late] = numpy.abs(gates[late]) + 0.01
-        nominal, largest = loop_post.switched_at_instants(self.time, gates, self.sink, T, 9 * T)
+        nominal, largest, above = loop_post.switched_at_instants(self.time, gates, self.sink, T, 9 * T, peak=100e-6)
         self.assertLess(nominal, 1e-6)
         self.assertGreater(largest, 50e-6)
+        self.assertEqual(above, 1)
+
+    def test_on_time_crossings_count_none_above(self):
+        self.assertEqual(loop_post.switched_at_instants(self.time, self.gates(0.0), self.sink, T, 9 * T, peak=100e-6)[2], 0)
 
     def test_no_crossing_fails(self):
         with self.assertRaises(loop_post.MeasureError):
             loop_post.switched_at_instants(self.time, numpy.ones_like(self.time), self.sink, T, 9 * T)
+
+
+class LoopPulse(unittest.TestCase):
+    time = numpy.arange(0, 41 * T, 0.5e-12)
+    decisions = numpy.array([1, 1, -1, 1, -1, -1, -1, 1, 1, -1] * 4 + [1])
+
+    def gates(self):
+        # a half sine each period, of the period's sign: the gates cross only where the decision changes
+        index = numpy.minimum((self.time // T).astype(int), len(self.decisions) - 1)
+        return self.decisions[index] * numpy.abs(numpy.sin(numpy.pi * self.time / T))
+
+    def sink(self, shape, after_change=1.0):
+        index = numpy.minimum((self.time // T).astype(int), len(self.decisions) - 1)
+        phase = 2 * numpy.pi * (self.time % T) / T
+        scale = numpy.where((index > 0) & (self.decisions[index] != self.decisions[numpy.maximum(index - 1, 0)]), after_change, 1.0)
+        return 100e-6 * scale * shape(phase)
+
+    def figures(self, shape, after_change=1.0):
+        return loop_post.pulse_figures(self.time, self.sink(shape, after_change), self.gates(), 0.5 * T, 40 * T, 100e-6)
+
+    def test_flat_top_raised_cosine(self):
+        # the plan's pulse: 0.407 of its peak at fc; a plain raised cosine 0.343
+        self.assertAlmostEqual(self.figures(lambda p: numpy.minimum(1, 1 - numpy.cos(p)))[1], 0.407, delta=0.002)
+        self.assertAlmostEqual(self.figures(lambda p: (1 - numpy.cos(p)) / 2)[1], 0.343, delta=0.002)
+
+    def test_nrz(self):
+        # sin(0.75 pi) / (0.75 pi)
+        self.assertAlmostEqual(self.figures(lambda p: numpy.ones_like(p))[1], 0.300, delta=0.002)
+
+    def test_history_in_both_orders(self):
+        flat = lambda p: numpy.minimum(1, 1 - numpy.cos(p))
+        self.assertAlmostEqual(self.figures(flat, 1.05)[2], 0.05, delta=0.002)
+        self.assertAlmostEqual(self.figures(flat, 0.95)[2], -0.05, delta=0.002)
+        self.assertAlmostEqual(self.figures(flat)[2], 0.0, delta=0.001)
+
+    def test_mean_shape_starts_at_the_switching_instant(self):
+        shape = self.figures(lambda p: numpy.minimum(1, 1 - numpy.cos(p)))[0]
+        self.assertLess(shape[0], 0.01)
+        self.assertAlmostEqual(shape[len(shape) // 2], 1.0, delta=0.01)
+
+    def test_decisions_that_never_change_fail(self):
+        with self.assertRaises(loop_post.MeasureError):
+            loop_post.pulse_figures(self.time, self.sink(numpy.cos), numpy.abs(self.gates()) + 0.1, 0.5 * T, 40 * T, 100e-6)
+
+
+class FloorBins(unittest.TestCase):
+    def test_known_lines(self):
+        # both bin-centred under Hann: bin 66 holds its own line, bin 67 its neighbour's quarter power
+        levels = loop_post.bins_dbc(line(63, 0.5) + line(66, 0.05), (66, 67))
+        self.assertAlmostEqual(levels[0], -20.0, delta=0.05)
+        self.assertAlmostEqual(levels[1], -26.02, delta=0.05)
 
 
 class PulsePeak(unittest.TestCase):

@@ -24,7 +24,7 @@ Sigma-Delta ADC for a SDR ISM-band Receiver in 130nm CMOS" (Beilleau, Aboushady,
  en, bias_ok, clk_seq --[ sequencer ] --> en_gm, en_q, valid, stop
 ```
 
-Ports, conventions and bias currents are in docs/architecture.md.
+Ports, conventions and bias currents are in doc/architecture.md.
 
 ## Results
 
@@ -54,7 +54,7 @@ unless a range is given. Open rows, with their reasons, are listed in signoff/pe
 | dac_switched (project) | at most 5% | 2.97 to 4.54%; no value at the ss corners | schematic, run B | open |
 | clock_quiet (project) | 0 edges | 0 where measured; no value at the ss corners | schematic, run B | open |
 
-The spectrum of the typical run at -10 dBFS (run B, 256 decisions, Hann) is docs/plots/spectrum_tt_m10dbfs.png.
+The spectrum of the typical run at -10 dBFS (run B, 256 decisions, Hann) is doc/plots/spectrum_tt_m10dbfs.png.
 Each loop run takes 13 to 14 minutes of one core for 235 ns; run A took 28.5 minutes and run D 23.3 minutes on 8 cores. Run D also read function_typical 36.3 dB, power-down 5.9 uA and ring-down 16.2 dB at worst.
 Noise is not in these figures: ngspice's devices are silent in transient, and no `.noise` estimate has
 been made yet.

@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt_1v20_27c
 
-.PHONY: all netlist sequencer check unit seqbench signoff trim loop clean
+.PHONY: all netlist sequencer check unit seqbench signoff trim loop estimate clean
 
 all: netlist sequencer
 
@@ -31,6 +31,7 @@ build/sequencer/sequencer_tb.vvp: rtl/sequencer.sv tb/sequencer_tb.sv
 
 unit:
 	python3 tests/run.py
+	tclsh tests/all.tcl
 
 check: all unit seqbench signoff
 
@@ -49,6 +50,9 @@ trim: all
 loop: all
 	signoff sim signoff/kresa.toml loop --corner $(CORNER) --out build/loop/$(CORNER)
 	python3 scripts/plot_spectrum.py $$(ls -d build/loop/$(CORNER)/spec/loop/*/ | head -1) build/loop/spectrum_$(CORNER).png
+
+estimate:
+	tclsh scripts/estimate.tcl build/signoff/kresa build/signoff/core | tee build/estimate.txt
 
 clean:
 	rm -rf build

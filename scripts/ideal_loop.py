@@ -21,7 +21,12 @@ SUBSTEPS = 4
 
 
 def pulse(kind, steps=STEPS):
-    """One period of the DAC pulse per peak, from the switching instant."""
+    """One period of the DAC pulse per peak, from the switching instant; kind may be a file of one measured period."""
+    if kind not in ("flat", "cosine", "nrz"):
+        measured = numpy.loadtxt(kind, ndmin=1)
+        if measured.ndim != 1 or len(measured) < 8 or not numpy.all(numpy.isfinite(measured)):
+            raise ValueError(f"{kind} does not hold one period of a pulse")
+        return numpy.interp(numpy.arange(steps) / steps, numpy.arange(len(measured)) / len(measured), measured)
     phase = 2 * numpy.pi * numpy.arange(steps) / steps
     if kind == "flat":
         return numpy.minimum(1.0, 1.0 - numpy.cos(phase))
@@ -74,7 +79,7 @@ def main():
     parser.add_argument("--delay", type=float, nargs="+", default=[0.8])
     parser.add_argument("--q", type=float, nargs="+", default=[50.0])
     parser.add_argument("--dbfs", type=float, default=-6.0)
-    parser.add_argument("--kind", default="flat", choices=["flat", "cosine", "nrz"])
+    parser.add_argument("--kind", default="flat", help="flat, cosine, nrz, or a file of one measured period per peak")
     parser.add_argument("--records", type=int, default=16)
     parser.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3])
     arguments = parser.parse_args()

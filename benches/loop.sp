@@ -58,7 +58,9 @@ save v(dout) v(dclk) v(valid) v(xdut.clk_seq) i(vvdd)
 + @n.xdut.xcore.xswitch.xm29.nsg13_lv_nmos[ids] @n.xdut.xcore.xswitch.xm30.nsg13_lv_nmos[ids]
 + @n.xdut.xgm.xmdiode.nsg13_lv_nmos[ids] @n.xdut.xtank.xmdiode.nsg13_lv_nmos[ids]
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(xdut.xcore.dp) v(xdut.xcore.dn)
-tran 1p 235n 0 2p
+* reltol 1e-3 and 5 ps steps read the same power, wake-up, level and pulse as 1e-4 and 2 ps in half the time
+option reltol=1e-3
+tran 5p 235n 0 5p
 let isupply = i(vvdd)
 let igm_p = @n.xdut.xgm.xm1.nsg13_lv_nmos[ids]
 let igm_n = @n.xdut.xgm.xm2.nsg13_lv_nmos[ids]

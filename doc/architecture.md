@@ -70,9 +70,13 @@ transition, so dout is stable at dclk's rising edge.
 | dac_switch | vdd vss en ib_sw dp dn ckp ckn isrc tp tn dout dclk |
 | clock_shaper | vdd vss en clk_sin ib_clk stop ck1p ck1n ck3p ck3n clk_seq |
 
-Above the leaves, in SPICE: `comparator` (vdd vss inp inn ck1p ck1n ck3p ck3n ib_cmp dp dn), made of the
-preamp and three cml_latch instances sharing the preamp's tail bias vbn; `inductor` (tp tn vdd), the
-lumped model of the off-core part; and `kresa`, the macro.
+Above the leaves, in SPICE: `core` (vdd vss en inp inn ck1p ck1n ck3p ck3n ib_cmp ib_sw isrc tp tn dout
+dclk), the comparator (the preamp and five cml_latch instances sharing the preamp's tail bias vbn) and the
+dac_switch, which are drawn together as one cell so that the nets between the latches, the clocks and dp, dn
+are drawn and extracted; `inductor` (tp tn vdd), the lumped model of the off-core part; and `kresa`, the
+macro. The core's comparator inputs (inp, inn) and switch drains (tp, tn) are separate ports, joined on the
+tank nodes in the macro, so that the comparator bench can drive the input through a tank-like source while
+the switch drains load a tank of their own.
 
 ## Changes from the plan
 

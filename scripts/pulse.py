@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
 import math
 import os
+import re
 import sys
+
+import numpy
 
 SAMPLE_RATE = 3.256e9
 CENTRE = 2.442e9
 PERIOD = 1.0 / SAMPLE_RATE
 POINTS = 4096
+RECORD_PERIODS = 16
 
 
 class PulseError(Exception):
@@ -123,27 +127,156 @@ def measure(times, currents, sines=None, period=PERIOD, centre=CENTRE):
     return figures
 
 
-def main(arguments):
-    if len(arguments) > 1:
-        path = arguments[1]
-    else:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("pulse: SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, "dac_pulse.txt")
+
+def read_columns(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
     try:
-        times, currents, sines = read_wrdata(path)
-        if sines is None:
-            raise PulseError(f"{path}: no dac_sin column")
-        figures = measure(times, currents, sines)
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise PulseError(f"cannot read {path}: {error.strerror}")
+    if not header or not rows:
+        raise PulseError(f"{path} holds no data")
+    if any(len(row) != len(header) for row in rows):
+        raise PulseError(f"{path} has rows of another width than its header")
+    try:
+        table = numpy.array(rows, dtype=float)
+    except ValueError:
+        raise PulseError(f"{path} holds a value that is not a number")
+    if not numpy.all(numpy.isfinite(table)):
+        raise PulseError(f"{path} holds a value that is not finite")
+    if numpy.any(numpy.diff(table[:, 0]) <= 0):
+        raise PulseError(f"{path}: time does not increase")
+    return {name.lower(): table[:, index] for index, name in enumerate(header)}
+
+
+def column(columns, name):
+    if name not in columns:
+        raise PulseError(f"no column {name}")
+    return columns[name]
+
+
+def crossings(time, wave, level, rising=True):
+    """Times where the wave crosses level upward (or downward), by linear interpolation."""
+    above = wave > level
+    index = numpy.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def switching_windows(time, gates, start, period=PERIOD):
+    """Starts of the whole periods after start that begin at the nominal switching instant, the circular
+    mean of the steering gates' crossings, and the crossings themselves."""
+    instants = numpy.concatenate([crossings(time, gates, 0.0), crossings(time, gates, 0.0, rising=False)])
+    instants = numpy.sort(instants[instants >= start])
+    if len(instants) < 2:
+        raise PulseError("the steering gates cross fewer than twice in the record")
+    angles = 2 * numpy.pi * (instants - start) / period
+    nominal = start + (math.atan2(numpy.mean(numpy.sin(angles)), numpy.mean(numpy.cos(angles))) / (2 * numpy.pi) % 1.0) * period
+    starts = numpy.arange(nominal, time[-1] - period + 1e-18, period)
+    if len(starts) < 4:
+        raise PulseError("fewer than four whole periods in the record")
+    return starts, instants
+
+
+def loop_pulse(time, sink, gates, start, period=PERIOD, centre=CENTRE):
+    """The pulse as the loop sees it, from the sink current through the steering pair, in windows from one
+    nominal switching instant to the next: fundamental at centre per peak of the mean pulse, the peak as the
+    median of each window's largest current, the current at the nominal instant, and the fundamental after a
+    change of decision over that after the same decision."""
+    starts, instants = switching_windows(time, gates, start, period)
+    step = period / POINTS
+    offsets = numpy.arange(POINTS + 1) * step
+    windows = numpy.array([numpy.interp(begin + offsets, time, sink) for begin in starts])
+    decisions = numpy.sign(numpy.interp(starts + period / 2, time, gates))
+    if numpy.any(decisions == 0):
+        raise PulseError("the steering gates are equal in the middle of a period")
+    peak = float(numpy.median(numpy.max(windows, axis=1)))
+    if peak <= 0:
+        raise PulseError("no positive current: a sink current must be positive")
+    weights = numpy.ones(POINTS + 1)
+    weights[0] = weights[-1] = 0.5
+    phasor = weights * numpy.exp(-2j * numpy.pi * centre * offsets) * step
+    fundamentals = numpy.abs(windows @ phasor) / (peak * period)
+    mean = windows.mean(axis=0)
+    changed = decisions[1:] != decisions[:-1]
+    if not numpy.any(changed) or numpy.all(changed):
+        raise PulseError("the record needs periods both after a change of decision and after the same decision")
+    after_change = float(numpy.mean(fundamentals[1:][changed]))
+    after_same = float(numpy.mean(fundamentals[1:][~changed]))
+    return {
+        "fundamental_per_peak": float(abs(mean @ phasor) / (peak * period)),
+        "ipk_ua": peak * 1e6,
+        "switched_pct": 100.0 * float(numpy.mean(numpy.abs(windows[:, 0]))) / peak,
+        "switched_max_pct": 100.0 * float(numpy.max(numpy.abs(numpy.interp(instants, time, sink)))) / peak,
+        "history_pct": 100.0 * (after_change / after_same - 1.0),
+        "periods": len(starts),
+    }
+
+
+def dout_margin(time, dout, dclk, vdd, start, period=PERIOD):
+    """Smallest time from a rising edge of dclk to a mid-rail crossing of dout, after start. dclk must swing
+    from under 10% to over 90% of vdd in every period, and dout must change."""
+    window = time >= start
+    periods = int((time[-1] - start) / period)
+    for index in range(periods):
+        inside = (time >= start + index * period) & (time < start + (index + 1) * period)
+        if numpy.min(dclk[inside]) > 0.1 * vdd or numpy.max(dclk[inside]) < 0.9 * vdd:
+            raise PulseError(f"dclk is not full swing in the period from {(start + index * period) * 1e9:.3f} ns")
+    edges = crossings(time[window], dclk[window], vdd / 2)
+    if len(edges) < periods - 1:
+        raise PulseError(f"only {len(edges)} rising dclk edges in {periods} periods")
+    changes = numpy.concatenate([crossings(time[window], dout[window], vdd / 2),
+                                 crossings(time[window], dout[window], vdd / 2, rising=False)])
+    if not len(changes):
+        raise PulseError("dout does not change in the record")
+    return float(numpy.min(numpy.abs(changes[:, None] - edges[None, :])))
+
+
+def cpu_seconds(path):
+    """The analysis time that ngspice's rusage prints in the run's log."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise PulseError(f"cannot read {path}: {error.strerror}")
+    match = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+    if not match:
+        raise PulseError(f"{path} does not give the analysis time")
+    return float(match[1])
+
+
+def main(arguments):
+    """Figures of the dac_source bench from dac_loop.txt and run.log in $SIGNOFF_DIR (or the folder given)."""
+    folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("pulse: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        data = read_columns(os.path.join(folder, "dac_loop.txt"))
+        time = column(data, "time")
+        vdd = float(numpy.median(column(data, "v(vdd)")))
+        start = time[-1] - RECORD_PERIODS * PERIOD
+        if start < time[0]:
+            raise PulseError(f"record shorter than {RECORD_PERIODS} periods")
+        figures = loop_pulse(time, column(data, "isink"), column(data, "gates"), start)
     except PulseError as error:
         print(f"pulse: {error}", file=sys.stderr)
         return 1
     print(f"fundamental_per_peak = {figures['fundamental_per_peak']:.4f}")
     print(f"ipk_ua = {figures['ipk_ua']:.2f}")
-    print(f"minimum_pct = {figures['minimum_pct']:.2f}")
-    print(f"minimum_after_sine_ps = {figures['minimum_after_sine_ps']:.1f}")
+    print(f"history_pct = {figures['history_pct']:.2f}")
+    print(f"switched_pct = {figures['switched_pct']:.2f}")
+    print(f"switched_max_pct = {figures['switched_max_pct']:.2f}")
+    try:
+        margin = dout_margin(time, column(data, "v(dout)"), column(data, "v(dclk)"), vdd, start)
+        print(f"dout_margin_ps = {margin * 1e12:.1f}")
+    except PulseError as error:
+        print(f"void: dout_margin_ps, {error}")
+    try:
+        print(f"cpu_seconds = {cpu_seconds(os.path.join(folder, 'run.log')):.1f}")
+    except PulseError as error:
+        print(f"void: cpu_seconds, {error}")
     return 0
 
 

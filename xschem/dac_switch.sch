@@ -282,6 +282,10 @@ C {sg13g2_pr/cap_cmim.sym} 1000 -600 0 0 {name=C2 model=cap_cmim w=6.5e-6 l=6.5e
 C {devices/lab_pin.sym} 1000 -630 0 0 {name=lc2_0 lab=ckn}
 C {devices/lab_pin.sym} 1000 -570 0 0 {name=lc2_1 lab=clock_gate_p}
 T {63 ff coupling} 1020 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -600 0 0 {name=C4 model=cap_cmim w=2.3e-6 l=2.3e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -630 0 0 {name=lc4_0 lab=ckp}
+C {devices/lab_pin.sym} 1200 -570 0 0 {name=lc4_1 lab=vss}
+T {balances the gates seen through C1, C2 on ckn} 1220 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -800 0 0 {name=R1 w=0.5e-6 l=38e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -830 0 0 {name=lr1_0 lab=clock_b}
 C {devices/lab_pin.sym} 800 -770 0 0 {name=lr1_1 lab=clock_gate_n}

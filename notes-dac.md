@@ -1,41 +1,66 @@
 ## DAC source and switch in the loop's conditions
 
 The dac_source bench now loads and drives the pulse as the loop does: L3 as two cml_latch cells with vbn from the
-preamplifier's swing loop, clocked by CML pairs from pulse sources through 50 ohm (ck3 40 ps ahead of ck1), a
-16-period decision pattern with runs and changes from the latch's levels through its load, dac_switch with its
-clock pins on ck1 and 20 fF on dout and dclk, the tank nodes on the off-core inductor with 2.1 pF of MIM each and
-the estimated wires of the macro (tp, tn 30 fF, isrc 10 fF, dp, dn 20 fF, clocks 15 fF). dac_sin is 0.3 V through
-50 ohm. The pulse is read from the steering pair's channel currents, in windows from one nominal switching
-instant to the next, as in the loop bench.
+preamplifier's swing loop, clocked by CML pairs from pulse sources through 50 ohm (ck3 40 ps ahead of ck1, swing
+0.42 to 0.9 V per side by corner, high 50 mV below vdd), a 16-period decision pattern with runs and changes
+(+ + + - + - - - + + - + + - - +) from the latch's levels through its load, dac_switch with its clock pins on ck1
+and 20 fF on dout and dclk, the tank nodes on the off-core inductor with 2.1 pF of MIM each, and the macro's
+estimated wires (tp, tn 30 fF, isrc 10 fF, dp, dn 20 fF, clocks 15 fF). dac_sin is 0.3 V through 50 ohm, with a
+phase per corner that puts the minimum of the sink current at L3's switching instant (within 4 ps). The pulse is
+read from the steering pair's channel currents, in windows from one nominal switching instant to the next, as in
+the loop bench, over the last 16 periods of a 16 ns run that starts from the operating point with en high.
 
-With the cell as it was (schematic, phase not yet trimmed per corner), the bench read what the loop read:
-0.345 to 0.352 fundamental per peak over the five corners, 3.9 to 8.2% more fundamental after a change than after
-the same decision, and dclk not full swing at both ss corners.
+With the cell as it was, the bench read what the loop read: 0.345 to 0.352 fundamental per peak over the five
+corners, 3.9 to 8.2% more fundamental after a change than after the same decision, and dclk not full swing at both
+ss corners.
 
 The weak pulse is the isrc node, not the sink. Over a period the pass device's current rises and falls 40 to 60 ps
 before the current in the steering pair: isrc moves from 0.44 V on the top to 0.64 to 0.67 V at the minimum, and
 its capacitance (the 10 fF wire, the steering sources, the pass drain, and the common node through the pass device
 in triode) is charged from the tank through the steering device as the current falls and discharged into the pass
 device as it rises. The steering device's gm falls with its current, so the feet lag most. The on gate also moves
-about 20 to 30 mV when L3 changes between track and hold, and the steering device copies that motion onto isrc,
-drawing C dV/dt from the tank: a dip in the middle of the top and spikes that set the peak. After a change the new
-on gate is still rising at the start of the pulse, which moves isrc differently from a run of equal decisions:
-that is the history.
+20 to 30 mV when L3 changes between track and hold, and the steering device copies that motion onto isrc, drawing
+C dV/dt from the tank: a dip in the middle of the top and spikes that set the peak. After a change the new on gate
+is still rising for about 100 ps into the pulse (190 mV low at the instant, 17 mV low 77 ps later at
+tt_1v20_27c), which moves isrc differently from a run of equal decisions: that is the history.
 
-An ideal flat-top raised cosine of 100 uA into isrc, in place of the dac_source cell, reads only 0.370 at
-tt_1v20_27c in this bench (best phase), with 3.3% history, and 0.368 with 4 um steering devices. So no sink
-shape alone reaches 0.40 at the steering drains with the isrc node and the gate motion as they are.
+How much each costs, at tt_1v20_27c in this bench (hand runs of the bench's deck):
+- an ideal flat-top raised cosine of 100 uA into isrc, in place of dac_source, with L3 as built: 0.370 (best
+  phase), history 3.3%; with 4 um steering devices 0.368;
+- the same ideal current with the steering gates driven cleanly (the decision source through the latch's load,
+  no L3): 0.389, history 4.0%;
+- dac_source as built with the isrc wire estimate at 0 instead of 10 fF: 0.369 instead of 0.351, history 3.6%
+  instead of 5.6%, switched current 3.2% instead of 5.5%.
+So no sink shape alone reaches 0.40 at the steering drains with the isrc node and L3's outputs as they are; the
+isrc wire and L3's output motion are each worth about 0.02.
 
-Tried in the dac_source cell at tt_1v20_27c, none kept: a 10 fF MIM from the dump gate to isrc, to supply isrc's
-charge in phase (0.297: the sine injects through the whole top); a 2 um pass device (0.339); the pass gate's top
-lowered by a divider with the dump bias 0.6 V below vdd, to keep the pass device out of triode (0.323: the tail
-then sits at 0.1 to 0.24 V and loses its current).
+Tried in dac_source at tt_1v20_27c, none kept (figures against 0.351 and 0.354 of the cell as built, same phase):
+a 10 fF MIM from the dump gate to isrc, to supply isrc's charge in phase (0.297: the sine injects through the
+whole top); a 2 um pass device (0.339) and a 6 um one (0.324); the pass gate's top lowered by a divider with the
+dump bias 0.6 V below vdd, to keep the pass device out of triode (0.323: the tail then sits at 0.1 to 0.24 V and
+loses current); the clear PMOS's gate on the pass gate instead of the dump mirror (0.345); the pass device in two
+fingers (0.353) and with a 0.4 um clear (0.348); the tail in ten fingers of one device (0.349). In dac_switch:
+3 um steering devices (0.347), 2 um data converter pairs (0.354, history 4.5% instead of 4.8%). dac_sin at 0.35 V
+instead of 0.3 V: 0.350, history 3.9%, switched current 2.0% instead of 3.6%.
 
-dac_switch's clock converter: an AC-coupled self-biased inverter of 2 um and 1 um swung only 0.39 to 0.70 V at
-ss_1v08_m20c, since at 1.08 V and -20 C an inverter at its trip point is barely on (Vtn about 0.5 V, |Vtp| about
-0.56 V). The converter is now a push-pull: ckn is coupled to both gates through 63 fF each, the PMOS gate is
-biased from a diode carrying eight ib_sw units (about 110 to 250 uA over the corners) and the NMOS gate from the
-output through 20 kohm, so the output settles where the NMOS carries the PMOS's current. Its output swings 0.14 to
-1.06 V at ss_1v08_m20c. The next inverters (2 um and 6 um PMOS) were a fanout of three each and gave only 0.8 V
-and then a clock that was low for 60 ps of the period, which the retiming flop's delay replica did not pass; they
-are now of fanout about one.
+dac_switch's clock converter: the mirror-loaded pair did not reach full swing at ss_1v08_m20c in the bench either
+(the retiming flop never toggled). An AC-coupled self-biased inverter of 2 um and 1 um swung only 0.39 to 0.70 V
+there, since at 1.08 V and -20 C an inverter at its trip point is barely on (Vtn about 0.5 V, |Vtp| about 0.56 V).
+The converter is now a push-pull: ckn is coupled to both gates through 63 fF each, the PMOS gate is biased from a
+diode carrying eight ib_sw units and the NMOS gate from the output through 20 kohm, so the output settles where
+the NMOS carries the PMOS's current; it swings 0.17 to 1.03 V at ss_1v08_m20c. Its DC level is not the next
+inverter's trip point, and with the old inverters (fanout three) sample was low for only 60 ps of the period, which
+the replica chain did not pass. A second stage, AC-coupled and self-biased at its own trip point behind a header,
+restores the duty cycle, and the clock inverters are now of fanout about one. A 8 fF MIM on ckp balances the gate
+load that ckn sees through the coupling capacitors. In power-down the header is off, clock_b and clock_n are pulled
+low and the PMOS bias goes to vdd.
+
+The first clock chain took the name clock_mid for its coupled node, which the dclk gate already used for its PMOS
+stack, and the clock stopped; the node is clock_coupled.
+
+dout: the TSPC flop's output rises one stage later than it falls, 95 ps apart at ss_1v08_m20c and 55 ps at
+ff_1v32_85c, and with 1 um devices driving the output gate directly flop_q sat at mid-rail for whole periods there.
+The flop is now twice as wide, flop_q drives the output gate through two inverters, and dclk's replica is four
+inverters of fanout about one, so dclk rises about half a period from the middle of dout's crossings at every
+corner. With 6 um PMOS stacks the output gates did not pull dclk above 0.9 V into 20 fF at ss_1v08_m20c; they are
+12 um. Data reaches the flop 61 ps before the sampling edge at ss_1v08_m20c and about 100 ps at ff_1v32_85c.

@@ -92,7 +92,9 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(dp) v(dn) v(dout) v(dclk) v(dac_sin) v(isrc) v(tp) v(tn) v(xdut.common) v(xdut.amp_out)
 + @n.xswitch.xm29.nsg13_lv_nmos[ids] @n.xswitch.xm30.nsg13_lv_nmos[ids]
-tran 1p 16n 0 2p
+* 40 ns from the operating point: the ac-coupled gates' mean moves with the sine for about 30 ns;
+* the last 16 periods read as a run that steps en from power-down and records 110 ns later
+tran 1p 40n 0 4p
 let isink = @n.xswitch.xm29.nsg13_lv_nmos[ids] + @n.xswitch.xm30.nsg13_lv_nmos[ids]
 let gates = v(dp) - v(dn)
 wrdata dac_loop.txt isink gates v(dp) v(dn) v(vdd) v(dout) v(dclk) v(dac_sin) v(isrc) v(tp) v(tn) v(xdut.common) v(xdut.amp_out)

@@ -180,12 +180,17 @@ def switching_windows(time, gates, start, period=PERIOD):
     return starts, instants
 
 
-def loop_pulse(time, sink, gates, start, period=PERIOD, centre=CENTRE):
+def loop_pulse(time, sink, gates, start, count=None, period=PERIOD, centre=CENTRE):
     """The pulse as the loop sees it, from the sink current through the steering pair, in windows from one
-    nominal switching instant to the next: fundamental at centre per peak of the mean pulse, the peak as the
-    median of each window's largest current, the current at the nominal instant, and the fundamental after a
-    change of decision over that after the same decision."""
+    nominal switching instant to the next (the last `count` of them when given): fundamental at centre per peak
+    of the mean pulse, the peak as the median of each window's largest current, the current at the nominal
+    instant, and the fundamental after a change of decision over that after the same decision."""
     starts, instants = switching_windows(time, gates, start, period)
+    if count is not None:
+        if len(starts) < count:
+            raise PulseError(f"only {len(starts)} whole periods in the record, {count} needed")
+        starts = starts[-count:]
+        instants = instants[instants >= starts[0]]
     step = period / POINTS
     offsets = numpy.arange(POINTS + 1) * step
     windows = numpy.array([numpy.interp(begin + offsets, time, sink) for begin in starts])
@@ -256,10 +261,11 @@ def main(arguments):
         data = read_columns(os.path.join(folder, "dac_loop.txt"))
         time = column(data, "time")
         vdd = float(numpy.median(column(data, "v(vdd)")))
-        start = time[-1] - RECORD_PERIODS * PERIOD
+        # one period more than the record, so that it holds RECORD_PERIODS whole windows: the pattern once
+        start = time[-1] - (RECORD_PERIODS + 1) * PERIOD
         if start < time[0]:
-            raise PulseError(f"record shorter than {RECORD_PERIODS} periods")
-        figures = loop_pulse(time, column(data, "isink"), column(data, "gates"), start)
+            raise PulseError(f"record shorter than {RECORD_PERIODS + 1} periods")
+        figures = loop_pulse(time, column(data, "isink"), column(data, "gates"), start, RECORD_PERIODS)
     except PulseError as error:
         print(f"pulse: {error}", file=sys.stderr)
         return 1

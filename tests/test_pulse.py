@@ -119,6 +119,17 @@ class LoopPulse(unittest.TestCase):
         expected = 100 * (1 - math.cos(2 * math.pi * 20e-12 / pulse.PERIOD)) / 2
         self.assertAlmostEqual(loop_figures("late")["switched_pct"], expected, delta=0.15)
 
+    def test_last_windows_only(self):
+        data, time, start = loop_case("change_higher")
+        result = pulse.loop_pulse(time, data["isink"], data["gates"], time[-1] - 17 * pulse.PERIOD, 16)
+        self.assertEqual(result["periods"], 16)
+        self.assertAlmostEqual(result["history_pct"], 5.0, delta=0.05)
+
+    def test_too_few_windows_fail(self):
+        data, time, start = loop_case("raised_cosine")
+        with self.assertRaises(pulse.PulseError):
+            pulse.loop_pulse(time, data["isink"], data["gates"], start, 16)
+
     def test_without_a_change_fails(self):
         with self.assertRaises(pulse.PulseError):
             loop_figures("no_change")

@@ -101,7 +101,7 @@ C {sg13g2_pr/cap_cmim.sym} 1600 -250 0 0 {name=CDUMP model=cap_cmim w=10e-6 l=10
 C {devices/lab_pin.sym} 1600 -280 0 0 {name=l63 sig_type=std_logic lab=dac_sin}
 C {devices/lab_pin.sym} 1600 -220 0 0 {name=l64 sig_type=std_logic lab=dump_gate}
 T {0.15 pf ac coupling} 1620 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 -100 0 0 {name=CDUMPDIVIDE model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 -100 0 0 {name=CDUMPDIVIDE model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -130 0 0 {name=l65 sig_type=std_logic lab=dump_gate}
 C {devices/lab_pin.sym} 1600 -70 0 0 {name=l66 sig_type=std_logic lab=vss}
 T {sets the dump swing and delay} 1620 -120 0 0 0.2 0.2 {}
@@ -123,10 +123,10 @@ C {devices/lab_pin.sym} 2380 -400 0 0 {name=l110 sig_type=std_logic lab=amp_gate
 C {devices/lab_pin.sym} 2420 -370 0 0 {name=l111 sig_type=std_logic lab=amp_source}
 C {devices/lab_pin.sym} 2420 -400 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {inverts the sine, five reference units} 2440 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2420 -550 0 0 {name=RAMPLOAD w=0.5e-6 l=2.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2420 -550 0 0 {name=RAMPLOAD w=0.5e-6 l=2.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2420 -580 0 0 {name=l113 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2420 -520 0 0 {name=l114 sig_type=std_logic lab=amp_out}
-T {1.2 kohm, pass gate swing} 2440 -570 0 0 0.2 0.2 {}
+T {1.4 kohm: pass gate swing, low current at the switching instant} 2440 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2420 -250 0 0 {name=RAMPSOURCE w=0.5e-6 l=1.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2420 -280 0 0 {name=l115 sig_type=std_logic lab=amp_source}
 C {devices/lab_pin.sym} 2420 -220 0 0 {name=l116 sig_type=std_logic lab=amp_switch}

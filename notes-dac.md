@@ -8,7 +8,19 @@ and 20 fF on dout and dclk, the tank nodes on the off-core inductor with 2.1 pF 
 estimated wires (tp, tn 30 fF, isrc 10 fF, dp, dn 20 fF, clocks 15 fF). dac_sin is 0.3 V through 50 ohm, with a
 phase per corner that puts the minimum of the sink current at L3's switching instant (within 4 ps). The pulse is
 read from the steering pair's channel currents, in windows from one nominal switching instant to the next, as in
-the loop bench, over the last 16 periods of a 16 ns run that starts from the operating point with en high.
+the loop bench, over the last 16 whole windows (the pattern once) of a 40 ns run that starts from the operating
+point with en high.
+
+Run length. Started from the operating point, the bias is there at once, but the AC-coupled gates of dac_source
+move with the running sine (the inverter's gate and the dump gate sit on 20 kohm feeds, a few ns each, and the
+sine's rectified current shifts their nodes), so the figures drift for about 30 ns: at ss_1v08_m20c the
+fundamental per peak read 0.3498 after 16 ns, 0.3522 after 32 ns, 0.3525 after 40 ns and 0.3527 after 48 ns,
+history 7.6, 8.2, 8.2, 8.3%, switched current 4.9, 5.7, 5.9, 6.0%. A run that steps en from power-down at 1 ns
+and records the 16 periods before 110 ns read 0.3529, 67.1 uA, 8.4% and 6.1% (the bias block itself needs about
+40 ns to bring Ipk up there). The bench runs 40 ns, with the largest step at 4 ps (2 ps gave the same figures to
+0.0001 at tt_1v20_27c): 1.3 to 1.8 CPU-minutes a corner instead of about 6. A record of 16 periods held only 15
+whole windows, and with history the windows' peaks fall in two groups, so the median peak, and with it the
+fundamental per peak, moved by 4% with the record's phase; the record is now the pattern's 16 windows exactly.
 
 With the cell as it was, the bench read what the loop read: 0.345 to 0.352 fundamental per peak over the five
 corners, 3.9 to 8.2% more fundamental after a change than after the same decision, and dclk not full swing at both

@@ -222,7 +222,8 @@ def loop_pulse(time, sink, gates, start, count=None, period=PERIOD, centre=CENTR
 
 def dout_margin(time, dout, dclk, vdd, start, period=PERIOD):
     """Smallest time from a rising edge of dclk to a mid-rail crossing of dout, after start. dclk must swing
-    from under 10% to over 90% of vdd in every period, and dout must change."""
+    from under 10% to over 90% of vdd in every period, dout must change and be within 10% of a rail at every
+    rising edge of dclk."""
     window = time >= start
     periods = int((time[-1] - start) / period)
     for index in range(periods):
@@ -232,6 +233,9 @@ def dout_margin(time, dout, dclk, vdd, start, period=PERIOD):
     edges = crossings(time[window], dclk[window], vdd / 2)
     if len(edges) < periods - 1:
         raise PulseError(f"only {len(edges)} rising dclk edges in {periods} periods")
+    levels = numpy.interp(edges, time, dout)
+    if numpy.any((levels > 0.1 * vdd) & (levels < 0.9 * vdd)):
+        raise PulseError("dout is not within 10% of a rail at a rising edge of dclk")
     changes = numpy.concatenate([crossings(time[window], dout[window], vdd / 2),
                                  crossings(time[window], dout[window], vdd / 2, rising=False)])
     if not len(changes):

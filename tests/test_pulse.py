@@ -149,6 +149,10 @@ class DoutMargin(unittest.TestCase):
         with self.assertRaises(pulse.PulseError):
             margin_ps("dclk_short")
 
+    def test_short_dout_fails(self):
+        with self.assertRaises(pulse.PulseError):
+            margin_ps("dout_short")
+
     def test_still_dout_fails(self):
         with self.assertRaises(pulse.PulseError):
             margin_ps("no_change")

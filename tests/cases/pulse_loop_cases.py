@@ -33,7 +33,7 @@ def level(time, changes, first, low, high):
 
 
 def write(name, pattern=PATTERN, scale_change=1.0, scale_same=1.0, shift=0.0, dout_offsets=None, dclk_low=0.0,
-          dclk_high=VDD):
+          dclk_high=VDD, dout_low=0.0, dout_high=VDD):
     count = len(pattern)
     points = int(count * PERIOD / STEP)
     decision_changes = [FIRST + k * PERIOD for k in range(1, count) if pattern[k] != pattern[k - 1]]
@@ -52,7 +52,7 @@ def write(name, pattern=PATTERN, scale_change=1.0, scale_same=1.0, shift=0.0, do
             scale = scale_change if pattern[period] != pattern[period - 1] else scale_same
         sink = scale * IPK * (1 - math.cos(2 * math.pi * phase)) / 2
         gates = level(time, decision_changes, 0.5 if pattern[0] > 0 else -0.5, -0.5, 0.5)
-        dout = level(time, dout_changes, VDD if pattern[0] > 0 else 0.0, 0.0, VDD)
+        dout = level(time, dout_changes, dout_high if pattern[0] > 0 else dout_low, dout_low, dout_high)
         clock = dclk_low
         for edge in dclk_edges:
             if edge - EDGE <= time < edge + PERIOD / 2 - EDGE:
@@ -73,3 +73,4 @@ if __name__ == "__main__":
     write("dout_late_worst", dout_offsets={3: -70e-12, 15: -40e-12})
     write("dclk_short", dclk_low=0.3, dclk_high=0.9)
     write("no_change", pattern=[1] * 18)
+    write("dout_short", dout_low=0.3, dout_high=0.9)

@@ -55,6 +55,14 @@ fingers (0.353) and with a 0.4 um clear (0.348); the tail in ten fingers of one 
 3 um steering devices (0.347), 2 um data converter pairs (0.354, history 4.5% instead of 4.8%). dac_sin at 0.35 V
 instead of 0.3 V: 0.350, history 3.9%, switched current 2.0% instead of 3.6%.
 
+Kept: the inverter's load from 1.2 to 1.4 kohm (rppd 2.4 um long) and the dump divider from 5.5 to 4.5 um square.
+The pass gate then swings lower at the minimum and the dump gate further, so less current flows at the switching
+instant and isrc starts each pulse from nearer the same level. With 40 ns runs at commit 676caed and this cell,
+over tt_1v20_27c, ss_1v08_m20c, ss_1v08_85c, ff_1v32_m20c, ff_1v32_85c: fundamental per peak 0.3568, 0.3528,
+0.3560, 0.3475, 0.3530 became 0.3561, 0.3509, 0.3540, 0.3455, 0.3528; history 5.2, 8.2, 7.4, 3.6, 3.7% became 4.1,
+7.0, 6.3, 2.6, 2.6%; switched current 5.0, 6.0, 7.1, 2.7, 5.2% became 2.7, 4.3, 5.1, 1.0, 1.9%. A 1.6 um load went
+the other way (0.352, history 6.5%, 10%), and 2.8 um went further (0.352, 3.5%, 2.0% at tt_1v20_27c).
+
 dac_switch's clock converter: the mirror-loaded pair did not reach full swing at ss_1v08_m20c in the bench either
 (the retiming flop never toggled). An AC-coupled self-biased inverter of 2 um and 1 um swung only 0.39 to 0.70 V
 there, since at 1.08 V and -20 C an inverter at its trip point is barely on (Vtn about 0.5 V, |Vtp| about 0.56 V).

@@ -20,7 +20,7 @@ dac_source in the loop's conditions: steering pair on l3, tank on the inductor, 
 .param data_swing={corner_index == 0 ? 0.52 : corner_index <= 2 ? 0.46 : 0.61}
 .param edge=50p
 * dac_sin phase that puts the sink's minimum at l3's switching instant
-.param sine_phase={corner_index == 0 ? -25 : corner_index == 1 ? -18 : corner_index == 2 ? -17 : corner_index == 3 ? -20 : -23}
+.param sine_phase={corner_index == 0 ? -25 : corner_index == 1 ? -22 : corner_index == 2 ? -17 : corner_index == 3 ? -22 : -23}
 
 vsupply vdd 0 {vdd}
 

@@ -21,13 +21,13 @@ C {devices/lab_pin.sym} 20 -330 0 0 {name=l5 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l6 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MPASS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MPASS l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -430 0 0 {name=l9 sig_type=std_logic lab=isrc}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l10 sig_type=std_logic lab=amp_out}
 C {devices/lab_pin.sym} 420 -370 0 0 {name=l11 sig_type=std_logic lab=common}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {antiphase to the dump gate} 440 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -250 0 0 {name=MDUMP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {antiphase to the dump gate; two fingers, less area on isrc and common} 440 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -250 0 0 {name=MDUMP l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -280 0 0 {name=l13 sig_type=std_logic lab=dump_drain}
 C {devices/lab_pin.sym} 380 -250 0 0 {name=l14 sig_type=std_logic lab=dump_gate}
 C {devices/lab_pin.sym} 420 -220 0 0 {name=l15 sig_type=std_logic lab=common}

@@ -84,3 +84,22 @@ The flop is now twice as wide, flop_q drives the output gate through two inverte
 inverters of fanout about one, so dclk rises about half a period from the middle of dout's crossings at every
 corner. With 6 um PMOS stacks the output gates did not pull dclk above 0.9 V into 20 fF at ss_1v08_m20c; they are
 12 um. Data reaches the flop 61 ps before the sampling edge at ss_1v08_m20c and about 100 ps at ff_1v32_85c.
+
+Kept as well: the pass and dump devices in two fingers of 2 um (less junction on isrc and on the common node):
+at tt_1v20_27c 0.3603 instead of 0.3561, at ss_1v08_m20c 0.3601 instead of 0.3521, at ff_1v32_m20c 0.3504
+instead of 0.3455, with a little less history. Four fingers read 0.3609 at tt_1v20_27c; the steering devices in
+two fingers 0.3593; the tail as one device of ten fingers 0.3498.
+
+Result (schematic, `signoff sim signoff/kresa.toml dac_source --corner C --out build/c5/C -j 1` at commit
+ab4c0bf; tt_1v20_27c, ss_1v08_m20c, ss_1v08_85c, ff_1v32_m20c, ff_1v32_85c): fundamental per peak 0.3603,
+0.3588, 0.3627, 0.3506, 0.3587 (row at least 0.40: missed); history 3.9, 6.6, 5.9, 2.4, 2.5% (row -1 to 1%:
+missed); switched current at the nominal instant 2.5, 4.1, 4.9, 0.9, 1.8%, the sink's minimum within 2 ps of
+the instant; Ipk 107.0, 65.8, 67.9, 131.2, 150.9 uA; dout margin 114.3, 97.5, 99.8, 127.8, 125.2 ps (row at
+least 61: met), dclk full swing in every period and dout at a rail at every dclk rising edge; 75 to 101
+CPU-seconds a run, two runs side by side with other work on the machine. Power-down of the whole macro at
+ff_1v32_85c (`signoff sim signoff/kresa.toml powerdown --corner ff_1v32_85c --out build/pd3 -j 1`, same
+commit): 5.68 uA, as before these changes (5.8 uA in run A).
+
+Open: the pulse's fundamental and its history need the isrc node's capacitance cut (the 10 fF wire estimate
+alone is worth about 0.02 of the fundamental and 2% of history) and L3's outputs held still while the pulse
+flows, which are outside these two cells; within them, the changes above are what moved the figures.

@@ -71,7 +71,7 @@ diode carrying eight ib_sw units and the NMOS gate from the output through 20 ko
 the NMOS carries the PMOS's current; it swings 0.17 to 1.03 V at ss_1v08_m20c. Its DC level is not the next
 inverter's trip point, and with the old inverters (fanout three) sample was low for only 60 ps of the period, which
 the replica chain did not pass. A second stage, AC-coupled and self-biased at its own trip point behind a header,
-restores the duty cycle, and the clock inverters are now of fanout about one. A 8 fF MIM on ckp balances the gate
+restores the duty cycle, and the clock inverters are now of fanout about one. An 8 fF MIM on ckp balances the gate
 load that ckn sees through the coupling capacitors. In power-down the header is off, clock_b and clock_n are pulled
 low and the PMOS bias goes to vdd.
 
@@ -88,7 +88,7 @@ corner. With 6 um PMOS stacks the output gates did not pull dclk above 0.9 V int
 Kept as well: the pass and dump devices in two fingers of 2 um (less junction on isrc and on the common node):
 at tt_1v20_27c 0.3603 instead of 0.3561, at ss_1v08_m20c 0.3601 instead of 0.3521, at ff_1v32_m20c 0.3504
 instead of 0.3455, with a little less history. Four fingers read 0.3609 at tt_1v20_27c; the steering devices in
-two fingers 0.3593; the tail as one device of ten fingers 0.3498.
+two fingers 0.3593; the tail as one device of ten fingers 0.3498, as five of two fingers 0.3581; a 0.6 um clear 0.3600. The common node's charge helps isrc down at the rising edge: 10 and 20 fF of MIM on it lowered history to 3.5 and 3.1% but raised the overshoot that sets the peak (0.3560, 0.3525).
 
 Result (schematic, `signoff sim signoff/kresa.toml dac_source --corner C --out build/c5/C -j 1` at commit
 ab4c0bf; tt_1v20_27c, ss_1v08_m20c, ss_1v08_85c, ff_1v32_m20c, ff_1v32_85c): fundamental per peak 0.3603,

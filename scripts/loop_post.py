@@ -126,7 +126,11 @@ def guard_db(bits):
 
 
 def pulse_peak(time, sink, start, stop, period=PERIOD):
-    """The DAC pulse's peak: the median over whole periods of each period's largest current, so a switching kick does not count."""
+    """The DAC pulse's peak: the mean of the middle half of the periods' largest currents.
+
+    A switching kick in a few periods does not count, and where the peaks fall in two groups (after a change and
+    after the same decision) the figure moves smoothly with their shares, where a median would jump between them.
+    """
     peaks = []
     for begin in numpy.arange(start, stop - period / 2, period):
         inside = (time >= begin) & (time < begin + period)
@@ -134,7 +138,9 @@ def pulse_peak(time, sink, start, stop, period=PERIOD):
             peaks.append(float(numpy.max(sink[inside])))
     if not peaks:
         raise MeasureError("no whole period of the DAC current in the record")
-    return float(numpy.median(peaks))
+    peaks = numpy.sort(peaks)
+    quarter = len(peaks) // 4
+    return float(numpy.mean(peaks[quarter:len(peaks) - quarter]))
 
 
 def gate_crossings(time, gates, start, stop):

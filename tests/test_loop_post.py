@@ -244,6 +244,13 @@ class PulsePeak(unittest.TestCase):
         self.assertAlmostEqual(loop_post.pulse_peak(time, sink, T, 19 * T), 100e-6, delta=0.1e-6)
         self.assertAlmostEqual(loop_post.pulse_peak(time, 2 * sink, T, 19 * T), 200e-6, delta=0.2e-6)
 
+    def test_two_groups_of_peaks_read_between_them(self):
+        # periods alternate between 100 and 104 uA tops: the middle half holds both groups
+        time = numpy.arange(0, 20 * T, 0.5e-12)
+        top = numpy.where((time // T) % 2 == 0, 100e-6, 104e-6)
+        sink = numpy.minimum(top, 100e-6 * (1 - numpy.cos(2 * numpy.pi * time / T)) * 1.04)
+        self.assertAlmostEqual(loop_post.pulse_peak(time, sink, T, 19 * T), 102e-6, delta=0.3e-6)
+
     def test_empty_record_fails(self):
         with self.assertRaises(loop_post.MeasureError):
             loop_post.pulse_peak(numpy.arange(0, T, 1e-12), numpy.zeros(308), 2 * T, 3 * T)

@@ -38,9 +38,11 @@ the loop delay (second review, case 1).
 
 dp > dn means that the comparator found tp above tn at L1's sampling edge. L3's CML outputs drive the
 steering pair directly (the device on tp has its gate on dp), so the sink current goes into tp, which
-pulls tp down (the other sign is unstable), and dout is high. dout and dclk come from matched
-CML-to-CMOS converters. dclk takes ck1, whose rising edge falls about half a period after dout's
-transition, so dout is stable at dclk's rising edge.
+pulls tp down (the other sign is unstable), and dout is high. dout comes from a CML-to-CMOS converter
+on L3's outputs and is retimed by a flip-flop on the converted ck1; dclk is that clock through a chain
+that copies the flop's delay, so dout changes about half a period from dclk's rising edge and is stable
+there. The clock converter is an AC-coupled push-pull stage followed by a self-biased inverter that
+restores the duty cycle.
 
 ## Top ports (`kresa`)
 

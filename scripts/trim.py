@@ -32,12 +32,17 @@ class TrimError(Exception):
 
 
 def phase_deck(phase, input_phase, vdd):
-    """Clock shaper, comparator, dac_switch and dac_source with the bench's sources of the loop run."""
+    """Clock shaper, core and dac_source with the loop run's sources; the switch drains on the tank as in the loop.
+
+    The comparator input is a sine at fs/4, so the decisions run ++-- and half the periods follow a change, as
+    near the loop's mix as a fixed pattern gets; the pulse's peak then reads between its two groups.
+    """
     stop = SETTLE + WINDOW * PERIOD
     return f"""dac_sin phase trial
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT}/spice/core.spice
+.include {ROOT}/spice/inductor.spice
 .param f_clock=3.256e9 clock_amplitude=0.4 dac_amplitude=0.3
 vvdd vdd 0 {vdd}
 ven en_drive 0 pulse(0 {vdd} 1n 200p 200p 1 2)
@@ -47,18 +52,20 @@ vclock clock_drive 0 sin(0 {{clock_amplitude}} {{f_clock}} 0 0 0)
 rclock clock_drive clk_sin 50
 vdac dac_drive 0 sin(0 {{dac_amplitude}} {{f_clock}} 0 0 {phase:.3f})
 rdac dac_drive dac_sin 50
-vinp inp_drive 0 sin({vdd} 0.02 {{f_clock/2}} 0 0 {input_phase:.1f})
-vinn inn_drive 0 sin({vdd} 0.02 {{f_clock/2}} 0 0 {input_phase + 180:.1f})
+vinp inp_drive 0 sin({vdd} 0.02 {{f_clock/4}} 0 0 {input_phase:.1f})
+vinn inn_drive 0 sin({vdd} 0.02 {{f_clock/4}} 0 0 {input_phase + 180:.1f})
 rinp inp_drive inp 1.5k
 rinn inn_drive inn 1.5k
-vtp vdd tp_feed 0
-vtn vdd tn_feed 0
-rtp tp_feed tp 1.5k
-rtn tn_feed tn 1.5k
+vtp tp_feed tp 0
+vtn tn_feed tn 0
+xinductor tp_feed tn_feed vdd inductor
+xctank_p tp_feed 0 cap_cmim w=37u l=37u m=1
+xctank_n tn_feed 0 cap_cmim w=37u l=37u m=1
 xbias vdd 0 en bias_ok vcm ib_gm ib_q ib_cmp ib_clk ib_dac ib_ipk ib_sw bias
 xclock vdd 0 en clk_sin ib_clk stop ck1p ck1n ck3p ck3n clk_seq clock_shaper
 xcore vdd 0 en inp inn ck1p ck1n ck3p ck3n ib_cmp ib_sw isrc tp tn dout dclk core
 xsource vdd 0 en dac_sin ib_dac ib_ipk isrc dac_source
+xwire_isrc isrc 0 cparasitic c=10f
 cdout dout 0 20f
 cdclk dclk 0 20f
 .control
@@ -123,13 +130,13 @@ def switched_fraction(data, ipk):
 
 
 def trim_phase(vdd):
-    for input_phase in (45.0, 135.0):
+    for input_phase in (45.0, 0.0):
         data = run_ngspice(phase_deck(0.0, input_phase, vdd), "phase0")
         switching = switching_times(data)
-        if len(switching) >= WINDOW // 2:
+        if len(switching) >= WINDOW // 3:
             break
     else:
-        raise TrimError("the switch gates crossed in fewer than half the periods")
+        raise TrimError("the switch gates crossed in fewer than a third of the periods")
     sink = data["sink"]
     ipk = loop_post.pulse_peak(data["time"], sink, data["time"][0], data["time"][-1])
     phase = phase_for(switching, minimum_times(data["time"], sink))

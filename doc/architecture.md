@@ -51,7 +51,7 @@ restores the duty cycle.
 | vdd, vss | supply | 1.08 to 1.32 V, one supply |
 | inp, inn | input | RF input, AC-coupled on chip by cap_cmim, biased from vcm through rppd |
 | clk_sin | input | 3.256 GHz sine, AC-coupled, driven through 50 ohm |
-| dac_sin | input | 3.256 GHz sine locked to clk_sin, driven through 50 ohm, phase trimmed per corner |
+| dac_sin | input | 3.256 GHz sine locked to clk_sin, 0.3 V peak open-circuit through 50 ohm in every bench, phase trimmed per corner |
 | tp, tn | inout | tank nodes, to the off-core inductor (2 x 2 nH to vdd) |
 | vtune | input | varactor bias, 0 to vdd |
 | q0 to q5 | input | Q-enhancement trim code, CMOS |

@@ -52,3 +52,13 @@ loop: all
 
 clean:
 	rm -rf build
+
+.PHONY: crossed
+CROSSED_JOBS ?= 2
+
+crossed: all
+	@mkdir -p build; status=0; \
+	signoff sim sweeps/crossed.toml tank tank_trim startup clock_shaper dac_source powerdown \
+	  --out build/crossed -j $(CROSSED_JOBS) > build/crossed.log 2>&1 || status=1; cat build/crossed.log; \
+	signoff sim sweeps/crossed-core.toml comparator --out build/crossed-core -j 1 > build/crossed-core.log 2>&1 || status=1; \
+	cat build/crossed-core.log; exit $$status

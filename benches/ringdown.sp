@@ -10,7 +10,11 @@ ringdown: trimmed tank kicked through the input source, then left to ring
 
 .param vdd=1.2 corner_index=0
 .include ../trim/trim.spice
-.param q_trial = {q_code}
+* a trial trim in place of the recorded one: --at q_set=N --at vtune_set=V
+.param q_set=-1 vtune_set=-1
+.param q_trim = {q_set < 0 ? q_code : q_set}
+.param vtune_used = {vtune_set < 0 ? vtune_trim : vtune_set}
+.param q_trial = {q_trim}
 .param kick = 0.12
 
 vsupply vdd 0 {vdd}
@@ -18,7 +22,7 @@ vsupply vdd 0 {vdd}
 * enables and trim through 1 k
 ven enable_source 0 {vdd}
 ren enable_source en 1k
-vtune tune_source 0 {vtune_trim}
+vtune tune_source 0 {vtune_used}
 rtune tune_source vtune 1k
 vq0 q0_source 0 {vdd*(floor(q_trial/1)%2)}
 vq1 q1_source 0 {vdd*(floor(q_trial/2)%2)}

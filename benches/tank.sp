@@ -10,15 +10,19 @@ tank: transconductor, tank and inductor after the corner's trim, loaded by the c
 
 .param vdd=1.2 corner_index=0
 .include ../trim/trim.spice
+* a trial trim in place of the recorded one: --at q_set=N --at vtune_set=V
+.param q_set=-1 vtune_set=-1
+.param q_trim = {q_set < 0 ? q_code : q_set}
+.param vtune_used = {vtune_set < 0 ? vtune_trim : vtune_set}
 .param q_case=0
-.param q_trial = {max(0, min(63, q_code + (q_case == 1 ? -1 : q_case == 2 ? 1 : 0)))}
+.param q_trial = {max(0, min(63, q_trim + (q_case == 1 ? -1 : q_case == 2 ? 1 : 0)))}
 
 vsupply vdd 0 {vdd}
 
 * enables and trim through 1 k
 ven enable_source 0 {vdd}
 ren enable_source en 1k
-vtune tune_source 0 {vtune_trim}
+vtune tune_source 0 {vtune_used}
 rtune tune_source vtune 1k
 vq0 q0_source 0 {vdd*(floor(q_trial/1)%2)}
 vq1 q1_source 0 {vdd*(floor(q_trial/2)%2)}

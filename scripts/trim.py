@@ -25,6 +25,21 @@ SETTLE = 40e-9
 WINDOW = 24
 FIGURES = ["vtune_trim", "q_code", "dac_phase", "gm_measured", "ipk_measured"]
 GATES = ("v(xcore.dp)", "v(xcore.dn)")
+Q_TARGETS = (44.0, 50.0)
+
+
+def q_target(environment=os.environ):
+    """Loaded Q that the trim aims at: 44 unless the run sets q_target (signoff sim ... trim --at q_target=50)."""
+    text = environment.get("SIGNOFF_Q_TARGET", "").strip()
+    if not text:
+        return Q_TARGETS[0]
+    try:
+        value = float(text)
+    except ValueError:
+        raise TrimError(f"q_target {text!r} is not a number") from None
+    if value not in Q_TARGETS:
+        raise TrimError(f"q_target {value:g} is neither of {', '.join(f'{q:g}' for q in Q_TARGETS)}")
+    return value
 
 
 class TrimError(Exception):
@@ -141,7 +156,9 @@ def under_signoff():
     corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     entry = next(c for c in trim_tank.CORNERS if c[0] == corner)
-    vtune, code, figures = trim_tank.trim_corner(entry, os.environ["SIGNOFF_DIR"])
+    target = q_target()
+    print(f"q_target = {target:g}")
+    vtune, code, figures = trim_tank.trim_corner(entry, os.environ["SIGNOFF_DIR"], target=target)
     phase, ipk, switched = trim_phase(vdd)
     print(f"vtune_trim = {vtune:.3f}")
     print(f"q_code = {code}")

@@ -17,7 +17,8 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tec
 
 TARGET_MHZ = 2442.0
 TOLERANCE_MHZ = 1.0
-TARGET_Q = 50.0
+TARGET_Q = 44.0
+Q_LIMITS = (40.0, 120.0)
 CODES = 64
 
 # name, corner_index, process, vdd, temperature, resistor and capacitor corner
@@ -81,13 +82,17 @@ def next_code(code, q, q_below, q_above, target=TARGET_Q, codes=CODES):
     return int(min(codes - 1, max(0, code + step)))
 
 
-def nearest_code(code, q, q_below, q_above, target=TARGET_Q):
-    """Of the code and its neighbours, the one with positive Q nearest the target."""
-    candidates = [(code, q), (code - 1, q_below), (code + 1, q_above)]
-    candidates = [(c, value) for c, value in candidates if 0 <= c < CODES and value > 0]
+def nearest_code(code, q, q_below, q_above, target=TARGET_Q, limits=Q_LIMITS):
+    """Of the code and its neighbours, the one with positive Q nearest the target whose known neighbours
+    lie inside the limits too (the row must hold a code either side of the trim); failing that, the nearest."""
+    inside = lambda value: limits[0] <= value <= limits[1]
+    known = {code - 1: q_below, code: q, code + 1: q_above}
+    candidates = [(c, value) for c, value in known.items() if 0 <= c < CODES and value > 0]
     if not candidates:
         return code
-    return min(candidates, key=lambda item: abs(item[1] - target))[0]
+    kept = [(c, value) for c, value in candidates
+            if all(inside(known[n]) for n in (c - 1, c, c + 1) if n in known and 0 <= n < CODES)]
+    return min(kept or candidates, key=lambda item: abs(item[1] - target))[0]
 
 
 def trim_lines(values):
@@ -194,36 +199,60 @@ def tune_frequency(corner, code, start, workdir, runs=14):
     return min(points, key=lambda p: abs(p[1] - TARGET_MHZ))[0]
 
 
-def trim_corner(corner, workdir, start=(0.35, 24)):
+def trim_corner(corner, workdir, start=(0.35, 24), target=TARGET_Q):
     vtune, code = start
     for _ in range(4):
         vtune = tune_frequency(corner, code, vtune, workdir)
         figures = simulate(corner, vtune, code, workdir)
-        new_code = next_code(code, figures["q"], figures["q_below"], figures["q_above"])
+        new_code = next_code(code, figures["q"], figures["q_below"], figures["q_above"], target)
         if new_code == code:
             break
         code = new_code
-    for _ in range(3):
+    for _ in range(4):
         vtune = round(vtune, 3)
         figures = simulate(corner, vtune, code, workdir)
         if abs(figures["f0_mhz"] - TARGET_MHZ) > TOLERANCE_MHZ:
             vtune = tune_frequency(corner, code, vtune, workdir)
             continue
-        best = nearest_code(code, figures["q"], figures["q_below"], figures["q_above"])
+        best = nearest_code(code, figures["q"], figures["q_below"], figures["q_above"], target)
         if best == code:
             return vtune, code, figures
         code = best
     raise RuntimeError(f"{corner[0]}: no trim within {TOLERANCE_MHZ} MHz")
 
 
+def signoff_corner(environment):
+    """The corner that signoff runs: a locked one by name, else (crossed corners) from its process,
+    supply, temperature and the corner_index whose trim it starts from."""
+    name = environment["SIGNOFF_CORNER"]
+    for corner in CORNERS:
+        if corner[0] == name:
+            return corner
+    try:
+        index = int(float(environment["SIGNOFF_CORNER_INDEX"]))
+        vdd, temp = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
+        process = environment["SIGNOFF_PROCESS"]
+    except (KeyError, ValueError) as error:
+        raise ValueError(f"corner {name}: no usable {error}") from None
+    if not 0 <= index < len(CORNERS):
+        raise ValueError(f"corner {name}: corner_index {index} names no trimmed corner")
+    return (name, index, process, vdd, temp, "", "")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", action="append", help="corner name (default: every corner)")
+    parser.add_argument("--q-target", type=float, default=TARGET_Q, help=f"loaded Q to trim to (default {TARGET_Q:g})")
     arguments = parser.parse_args()
+    if not Q_LIMITS[0] <= arguments.q_target <= Q_LIMITS[1]:
+        sys.exit(f"q target {arguments.q_target:g} lies outside {Q_LIMITS[0]:g} to {Q_LIMITS[1]:g}")
 
     selected = [c for c in CORNERS if not arguments.corner or c[0] in arguments.corner]
     if os.environ.get("SIGNOFF_CORNER"):
-        selected = [c for c in CORNERS if c[0] == os.environ["SIGNOFF_CORNER"]]
+        try:
+            selected = [signoff_corner(os.environ)]
+        except ValueError as error:
+            sys.exit(str(error))
     if not selected:
         sys.exit("no such corner")
 
@@ -235,12 +264,15 @@ def main():
 
     for corner in selected:
         start = values.get(corner[1], (0.35, 24))
-        vtune, code, figures = trim_corner(corner, workdir, start)
+        vtune, code, figures = trim_corner(corner, workdir, start, arguments.q_target)
         values[corner[1]] = (vtune, code)
         print(f"{corner[0]}: vtune {vtune:.3f} V, code {code}, f0 {figures['f0_mhz']:.2f} MHz, q {figures['q']:.1f}")
         if os.environ.get("SIGNOFF_CORNER"):
+            print(f"q_target = {arguments.q_target:g}")
             print(f"f0_mhz = {figures['f0_mhz']}")
             print(f"q = {figures['q']}")
+            print(f"q_below = {figures['q_below']}")
+            print(f"q_above = {figures['q_above']}")
             print(f"vtune = {vtune}")
             print(f"q_code = {code}")
 

@@ -26,15 +26,27 @@ class CodeSearch(unittest.TestCase):
     def test_low_q_raises_code(self):
         # 1/Q falls 0.001 a code: from Q 40 to Q 50 is 5 codes
         q = lambda code: 1.0 / (0.025 - 0.001 * (code - 10))
-        self.assertEqual(trim_tank.next_code(10, q(10), q(9), q(11)), 15)
+        self.assertEqual(trim_tank.next_code(10, q(10), q(9), q(11), target=50), 15)
+
+    def test_default_target_is_44(self):
+        # from Q 40 to Q 44: 1/40 - 1/44 = 0.00227, two codes of 0.001
+        q = lambda code: 1.0 / (0.025 - 0.001 * (code - 10))
+        self.assertEqual(trim_tank.TARGET_Q, 44.0)
+        self.assertEqual(trim_tank.next_code(10, q(10), q(9), q(11)), 12)
+
+    def test_targets_44_and_50_differ_by_their_conductance(self):
+        # 1/44 - 1/50 = 0.00273: three codes of 0.001 apart from the same start
+        q = lambda code: 1.0 / (0.020 - 0.001 * (code - 30))
+        self.assertEqual(trim_tank.next_code(30, q(30), q(29), q(31), target=50), 30)
+        self.assertEqual(trim_tank.next_code(30, q(30), q(29), q(31), target=44), 27)
 
     def test_high_q_lowers_code(self):
         q = lambda code: 1.0 / (0.020 - 0.001 * (code - 30))
-        self.assertEqual(trim_tank.next_code(35, q(35), q(34), q(36)), 30)
+        self.assertEqual(trim_tank.next_code(35, q(35), q(34), q(36), target=50), 30)
 
     def test_oscillating_tank_lowers_code(self):
         q = lambda code: 1.0 / (0.020 - 0.002 * (code - 30))
-        self.assertEqual(trim_tank.next_code(42, q(42), q(41), q(43)), 30)
+        self.assertEqual(trim_tank.next_code(42, q(42), q(41), q(43), target=50), 30)
 
     def test_code_stays_in_range(self):
         q = lambda code: 1.0 / (0.060 - 0.0001 * code)
@@ -45,12 +57,50 @@ class CodeSearch(unittest.TestCase):
             trim_tank.next_code(20, 50.0, 55.0, 45.0)
 
     def test_nearest_neighbour_either_order(self):
-        self.assertEqual(trim_tank.nearest_code(20, 47.0, 44.0, 51.0), 21)
-        self.assertEqual(trim_tank.nearest_code(20, 47.0, 51.0, 44.0), 19)
-        self.assertEqual(trim_tank.nearest_code(20, 49.0, 44.0, 52.0), 20)
+        self.assertEqual(trim_tank.nearest_code(20, 47.0, 44.0, 51.0, target=50), 21)
+        self.assertEqual(trim_tank.nearest_code(20, 47.0, 51.0, 44.0, target=50), 19)
+        self.assertEqual(trim_tank.nearest_code(20, 49.0, 44.0, 52.0, target=50), 20)
+        self.assertEqual(trim_tank.nearest_code(20, 47.0, 44.0, 51.0), 19)
+        self.assertEqual(trim_tank.nearest_code(20, 43.0, 46.0, 41.0), 20)
 
     def test_negative_q_is_never_nearest(self):
-        self.assertEqual(trim_tank.nearest_code(20, 45.0, 40.0, -51.0), 20)
+        # code 20 has an oscillating neighbour, so the code below it is taken
+        self.assertEqual(trim_tank.nearest_code(20, 45.0, 41.0, -51.0, target=50), 19)
+        self.assertEqual(trim_tank.nearest_code(20, 45.0, -41.0, 60.0, target=50), 21)
+
+    def test_code_below_must_keep_40(self):
+        # code 20 reads 44 but the code below it 39: the row would not hold a code either side
+        self.assertEqual(trim_tank.nearest_code(20, 44.0, 39.0, 49.0), 21)
+        self.assertEqual(trim_tank.nearest_code(20, 44.0, 41.0, 49.0), 20)
+
+    def test_code_above_must_keep_120(self):
+        self.assertEqual(trim_tank.nearest_code(20, 100.0, 80.0, 130.0, target=110), 19)
+        self.assertEqual(trim_tank.nearest_code(20, 44.0, 42.0, -300.0), 19)
+
+    def test_no_code_inside_falls_back_to_nearest(self):
+        self.assertEqual(trim_tank.nearest_code(20, 38.0, 36.0, 39.0), 21)
+
+
+class SignoffCorner(unittest.TestCase):
+    crossed = {"SIGNOFF_CORNER": "ss_bcs_1v20_27c", "SIGNOFF_CORNER_INDEX": "0", "SIGNOFF_PROCESS": "ss",
+               "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"}
+
+    def test_locked_corner_by_name(self):
+        self.assertEqual(trim_tank.signoff_corner({"SIGNOFF_CORNER": "ff_1v32_m20c"}), trim_tank.CORNERS[3])
+
+    def test_crossed_corner_from_its_settings(self):
+        corner = trim_tank.signoff_corner(dict(self.crossed, SIGNOFF_CORNER_INDEX="2", SIGNOFF_VDD="1.32"))
+        self.assertEqual(corner[:5], ("ss_bcs_1v20_27c", 2, "ss", 1.32, 27.0))
+
+    def test_missing_or_garbled_setting_fails(self):
+        for key, value in (("SIGNOFF_CORNER_INDEX", None), ("SIGNOFF_VDD", "x"), ("SIGNOFF_CORNER_INDEX", "7")):
+            environment = dict(self.crossed)
+            if value is None:
+                del environment[key]
+            else:
+                environment[key] = value
+            with self.assertRaises(ValueError):
+                trim_tank.signoff_corner(environment)
 
 
 class FrequencySearch(unittest.TestCase):

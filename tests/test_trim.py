@@ -77,5 +77,20 @@ class Logs(unittest.TestCase):
             os.unlink(stream.name)
 
 
+class QTarget(unittest.TestCase):
+    def test_default_is_44(self):
+        self.assertEqual(trim.q_target({}), 44.0)
+        self.assertEqual(trim.q_target({"SIGNOFF_Q_TARGET": " "}), 44.0)
+
+    def test_either_target_is_taken(self):
+        self.assertEqual(trim.q_target({"SIGNOFF_Q_TARGET": "50"}), 50.0)
+        self.assertEqual(trim.q_target({"SIGNOFF_Q_TARGET": "44.0"}), 44.0)
+
+    def test_other_or_garbled_target_fails(self):
+        for text in ("45", "5", "fifty", "4 4"):
+            with self.assertRaises(trim.TrimError):
+                trim.q_target({"SIGNOFF_Q_TARGET": text})
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -61,14 +61,14 @@ C {lab_pin.sym} 1120 -590 0 1 {name=l25 lab=ts}
 C {lab_pin.sym} 1080 -560 0 0 {name=l26 lab=en_q}
 C {lab_pin.sym} 1120 -530 0 1 {name=l27 lab=tb}
 C {lab_pin.sym} 1120 -560 0 1 {name=l28 lab=vss}
-T {series switch, mirror gate stays settled} 1140 -570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -260 0 0 {name=Mdiode l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {steers the tail onto the pair} 1140 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -260 0 0 {name=Mdiode l=1u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -290 0 1 {name=l29 lab=ib_q}
 C {lab_pin.sym} 80 -260 0 0 {name=l30 lab=ib_q}
 C {lab_pin.sym} 120 -230 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 120 -260 0 1 {name=l32 lab=vss}
-T {20 ua in, 10 ua a unit} 140 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -260 0 0 {name=Mbase l=0.5u w=37.5u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {20 ua in; 1 um long, 1.25 um fingers} 140 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -260 0 0 {name=Mbase l=1u w=37.5u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -290 0 1 {name=l33 lab=tb}
 C {lab_pin.sym} 280 -260 0 0 {name=l34 lab=ib_q}
 C {lab_pin.sym} 320 -230 0 1 {name=l35 lab=vss}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 520 -290 0 1 {name=l37 lab=tb}
 C {lab_pin.sym} 480 -260 0 0 {name=l38 lab=q0}
 C {lab_pin.sym} 520 -230 0 1 {name=l39 lab=t0}
 C {lab_pin.sym} 520 -260 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=Mtrim0 l=0.5u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -100 0 0 {name=Mtrim0 l=1u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -130 0 1 {name=l41 lab=t0}
 C {lab_pin.sym} 480 -100 0 0 {name=l42 lab=ib_q}
 C {lab_pin.sym} 520 -70 0 1 {name=l43 lab=vss}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 720 -290 0 1 {name=l45 lab=tb}
 C {lab_pin.sym} 680 -260 0 0 {name=l46 lab=q1}
 C {lab_pin.sym} 720 -230 0 1 {name=l47 lab=t1}
 C {lab_pin.sym} 720 -260 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=Mtrim1 l=0.5u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=Mtrim1 l=1u w=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 1 {name=l49 lab=t1}
 C {lab_pin.sym} 680 -100 0 0 {name=l50 lab=ib_q}
 C {lab_pin.sym} 720 -70 0 1 {name=l51 lab=vss}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 920 -290 0 1 {name=l53 lab=tb}
 C {lab_pin.sym} 880 -260 0 0 {name=l54 lab=q2}
 C {lab_pin.sym} 920 -230 0 1 {name=l55 lab=t2}
 C {lab_pin.sym} 920 -260 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=Mtrim2 l=0.5u w=5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=Mtrim2 l=1u w=5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -130 0 1 {name=l57 lab=t2}
 C {lab_pin.sym} 880 -100 0 0 {name=l58 lab=ib_q}
 C {lab_pin.sym} 920 -70 0 1 {name=l59 lab=vss}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 1120 -290 0 1 {name=l61 lab=tb}
 C {lab_pin.sym} 1080 -260 0 0 {name=l62 lab=q3}
 C {lab_pin.sym} 1120 -230 0 1 {name=l63 lab=t3}
 C {lab_pin.sym} 1120 -260 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=Mtrim3 l=0.5u w=10u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=Mtrim3 l=1u w=10u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -130 0 1 {name=l65 lab=t3}
 C {lab_pin.sym} 1080 -100 0 0 {name=l66 lab=ib_q}
 C {lab_pin.sym} 1120 -70 0 1 {name=l67 lab=vss}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 1320 -290 0 1 {name=l69 lab=tb}
 C {lab_pin.sym} 1280 -260 0 0 {name=l70 lab=q4}
 C {lab_pin.sym} 1320 -230 0 1 {name=l71 lab=t4}
 C {lab_pin.sym} 1320 -260 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -100 0 0 {name=Mtrim4 l=0.5u w=20u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -100 0 0 {name=Mtrim4 l=1u w=20u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -130 0 1 {name=l73 lab=t4}
 C {lab_pin.sym} 1280 -100 0 0 {name=l74 lab=ib_q}
 C {lab_pin.sym} 1320 -70 0 1 {name=l75 lab=vss}
@@ -130,9 +130,25 @@ C {lab_pin.sym} 1520 -290 0 1 {name=l77 lab=tb}
 C {lab_pin.sym} 1480 -260 0 0 {name=l78 lab=q5}
 C {lab_pin.sym} 1520 -230 0 1 {name=l79 lab=t5}
 C {lab_pin.sym} 1520 -260 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=Mtrim5 l=0.5u w=40u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=Mtrim5 l=1u w=40u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -130 0 1 {name=l81 lab=t5}
 C {lab_pin.sym} 1480 -100 0 0 {name=l82 lab=ib_q}
 C {lab_pin.sym} 1520 -70 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1520 -100 0 1 {name=l84 lab=vss}
 T {320 ua msb} 1540 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -560 0 0 {name=Mdump l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -590 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 1380 -560 0 0 {name=l86 lab=en_q_b}
+C {lab_pin.sym} 1420 -530 0 1 {name=l87 lab=tb}
+C {lab_pin.sym} 1420 -560 0 1 {name=l88 lab=vss}
+T {tail to vdd while en_q is low: tb and the mirror gate stay put} 1440 -570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -620 0 0 {name=Minvp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -650 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 1680 -620 0 0 {name=l90 lab=en_q}
+C {lab_pin.sym} 1720 -590 0 1 {name=l91 lab=en_q_b}
+C {lab_pin.sym} 1720 -620 0 1 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -500 0 0 {name=Minvn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 -530 0 1 {name=l93 lab=en_q_b}
+C {lab_pin.sym} 1680 -500 0 0 {name=l94 lab=en_q}
+C {lab_pin.sym} 1720 -470 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 1720 -500 0 1 {name=l96 lab=vss}

@@ -72,7 +72,7 @@ xbias_gm vdd 0 en bias_ok_gm vcm_gm ib_gm_copy ib_q_copy ib_cmp_copy ib_clk_copy
 xgm_copy vdd 0 ginp ginn vcm_gm ib_gm_copy en gm_outp gm_outn gm
 vgm_p vdd gm_outp 0
 vgm_n vdd gm_outn 0
-xload_q ib_q_copy ib_q_copy 0 0 sg13_lv_nmos w=2.5u l=0.5u ng=1 m=1
+xload_q ib_q_copy ib_q_copy 0 0 sg13_lv_nmos w=2.5u l=1u ng=2 m=1
 xload_cmp ib_cmp_copy ib_cmp_copy 0 0 sg13_lv_nmos w=4u l=0.3u ng=2 m=1
 xload_clk ib_clk_copy ib_clk_copy 0 0 sg13_lv_nmos w=4u l=0.3u ng=2 m=1
 xload_dac ib_dac_copy ib_dac_copy 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1

@@ -68,12 +68,13 @@ C {lab_pin.sym} 80 -260 0 0 {name=l30 lab=ib_q}
 C {lab_pin.sym} 120 -230 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 120 -260 0 1 {name=l32 lab=vss}
 T {20 ua in; 1 um long, 1.25 um fingers} 140 -270 0 0 0.2 0.2 {}
+T {layout: diode fingers amid the base, common centroid, dummies at the row ends} 0 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -260 0 0 {name=Mbase l=1u w=37.5u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -290 0 1 {name=l33 lab=tb}
 C {lab_pin.sym} 280 -260 0 0 {name=l34 lab=ib_q}
 C {lab_pin.sym} 320 -230 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 320 -260 0 1 {name=l36 lab=vss}
-T {300 ua base, q near 50 at ff hot} 340 -270 0 0 0.2 0.2 {}
+T {300 ua base; code 5 for q 44 at ff hot} 340 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -260 0 0 {name=Mswitch0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -290 0 1 {name=l37 lab=tb}
 C {lab_pin.sym} 480 -260 0 0 {name=l38 lab=q0}

@@ -30,16 +30,57 @@ For the layout: the diode's two fingers at the centre of the base's 30, common c
 the trim bits interdigitated with the base in the same row. Mdiode stays one instance (the loop bench reads ib_q as
 its drain current); each matched device is its own instance, none is copied with m.
 
-Doubling the gate area on ib_q alone slowed the Q current: at ss_1v08_m20c, en_q 60 ns after en, the tail settled
-to 1% 21.8 ns after en_q, because the mirrors left triode when the series switch closed and their channel charge
-kicked the gate line (+49 mV at ss_1v08_m20c in the first cut), and a 4 times larger gate line recovered 4 times
-slower. The tail is now steered: while en_q is low, a switch (Mdump, as large as Menable) takes the mirror current to
-vdd, so tb and the mirrors stay in saturation and the gate line is hardly kicked when en_q rises (the inverter for
-en_q_b is inside the tank). Scratch deck (en at 20 ns, en_q at 80 ns, per-period mean of the cross pair's current,
-tank bench's circuit): first cut 9.2 ns at tt_1v20_27c and 10.8 ns at ss_1v08_m20c from en_q to 1% of final; now
-see the table below. While en is high and en_q low (about 40 ns of each wake-up) the dumped tail draws its 0.3 to
-0.9 mA from vdd.
+A first try at 1 um and the full W/L (four times the gate area on ib_q) with the series switch left alone slowed
+the Q current: the mirrors leave triode when the series switch closes, and their channel charge kicks the gate
+line (+37 to +51 mV in the first cut); a larger gate line recovers more slowly, and at ss_1v08_m20c it also had not
+settled from en when en_q rose. The tail is now steered: while en_q is low, a switch (Mdump, as large as Menable)
+takes the mirror current to vdd, so tb and the mirrors stay in saturation and the gate line moves 4 to 6 mV when
+en_q rises; the inverter for en_q_b is inside the tank. While en is high and en_q low (about 40 ns of each wake-up)
+the dumped tail draws its 0.3 to 0.9 mA from vdd; in power-down ib_q is off and so is the tail.
 
-The 1 um mirrors also copy the design ratio better: at code 56 and ss_1v08_m20c the tail was 455 uA against 15 +
-0.5 x 56 = 43 times ib_q (585 uA) in the first cut, 540 uA now; at code 23 and tt_1v20_27c 522 uA (24.8 times
-ib_q) then, 572 uA (27.0) now. The committed trim therefore reads higher Q now (table below) until the trim is rerun.
+Q current after en_q, scratch deck build/scratch/wake.py (not committed; the tank bench's circuit with en at 20 ns
+and en_q at 80 ns through 1 k, corner libraries, committed trim codes), cross pair's current averaged over each
+period, time from en_q to the end of the last period more than 1% off its final value:
+
+| corner | first cut (07fff9d) | now (af2a3ae) | tail now |
+|---|---|---|---|
+| tt_1v20_27c | 9.2 ns, gate +43.5 mV | 5.2 ns, gate -4.8 mV | 555 uA at code 23 |
+| ss_1v08_m20c | 10.8 ns, +49.2 mV | 11.1 ns, -5.7 mV | 540 uA at code 56 |
+| ss_1v08_85c | 10.4 ns, +50.8 mV | 9.5 ns, -5.1 mV | 633 uA at code 39 |
+| ff_1v32_m20c | 8.0 ns, +37.1 mV | 2.8 ns, -4.1 mV | 502 uA at code 11 |
+| ff_1v32_85c | 8.0 ns, +39.9 mV | 1.5 ns, -4.1 mV | 599 uA at code 6 |
+
+The 1 um mirrors also copy the design ratio (15 plus half a unit a code) better: at ss_1v08_m20c and code 56 the
+first cut gave 455 uA for 43 times 13.6 uA (585 uA), now 540 uA; at tt_1v20_27c and code 23, 522 uA (24.8 times
+ib_q) then, 555 uA (26.4) now. The committed trim (made on the first cut) therefore reads a higher Q now, 47.5 to
+84.2 over the five corners, until the trim is rerun.
+
+### Q over mismatch now
+
+Over 40 samples at tt_1v20_27c with the tail above, trimmed to Q 44 (code 17, vtune 0.372 V, given as a trial trim
+with `--at q_set=17 --at vtune_set=0.372`): Q 35.8 to 54.6, mean 43.0, 11 samples under 40; one sigma of 1/Q
+2.33e-3 against 2.91e-3 in the first cut (20% less). Command: `signoff sim signoff/kresa.toml tank --corner
+tt_1v20_27c --at q_set=17 --at vtune_set=0.372`, commit af2a3ae. So the new row tank_q_mismatch (40 to 120, 40
+samples at tt_1v20_27c) is met with the committed trim (Q 57.4 nominal) but missed once the trim aims at 44: a
+one-sigma spread of about 10% of 1/Q leaves no room for 2.2 sigma between 44 and 40. The rest of the spread is the
+bias reference's own mismatch (its 2 um by 0.5 um MM1 against MM2 and R1 set ib_q for every block), which the tank
+cannot take out; the bias block's MPq is held at 0.8 times MP2's W at the same length, so its area is fixed by the
+ratio, and its share (0.42e-3) is small. At a Q 50 target the same spread would give about 42 to 68.
+
+### Trim at Q 44
+
+scripts/trim.py takes the target from the run's q_target (`signoff sim signoff/kresa.toml trim --corner C --at
+q_target=50`; only 44 and 50 are accepted; default 44); scripts/trim_tank.py standalone takes `--q-target`. The
+code is chosen as the one nearest the target whose neighbours also lie in 40 to 120, where they are known. Trim
+bench at each corner (`signoff sim signoff/kresa.toml trim --corner C --out build/trim44_C -j 1`, commit af2a3ae;
+the typical corner ran on the same tank and search just before the commit), trim/trim.spice not rewritten:
+
+| corner | vtune | code | f0 | Q | Q at code -1, +1 | dac_phase | Gm | Ipk | switched |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1v20_27c | 0.372 V | 17 | 2442.4 MHz | 43.67 | 42.0, 45.5 | 195.69 | 1.168 mS | 107.4 uA | 3.03% |
+| ss_1v08_m20c | 0.296 V | 37 | 2441.8 MHz | 43.68 | 42.5, 44.9 | 201.85 | 1.013 mS | 66.0 uA | 0.96% |
+| ss_1v08_85c | 0.380 V | 28 | 2441.6 MHz | 43.39 | 42.1, 44.8 | 195.50 | 1.059 mS | 65.0 uA | 2.67% |
+| ff_1v32_m20c | 0.398 V | 8 | 2441.5 MHz | 44.58 | 42.3, 47.0 | 197.10 | 1.294 mS | 130.8 uA | 3.35% |
+| ff_1v32_85c | 0.455 V | 5 | 2442.1 MHz | 44.78 | 42.3, 47.5 | 195.37 | 1.332 mS | 142.0 uA | 4.09% |
+
+Each corner's trim took 9 to 11 minutes of one core (about 20 tank AC runs and two phase transients).

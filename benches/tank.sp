@@ -10,15 +10,19 @@ tank: transconductor, tank and inductor after the corner's trim, loaded by the c
 
 .param vdd=1.2 corner_index=0
 .include ../trim/trim.spice
+* a trial trim in place of the recorded one: --at q_set=N --at vtune_set=V
+.param q_set=-1 vtune_set=-1
+.param q_trim = {q_set < 0 ? q_code : q_set}
+.param vtune_used = {vtune_set < 0 ? vtune_trim : vtune_set}
 .param q_case=0
-.param q_trial = {max(0, min(63, q_code + (q_case == 1 ? -1 : q_case == 2 ? 1 : 0)))}
+.param q_trial = {max(0, min(63, q_trim + (q_case == 1 ? -1 : q_case == 2 ? 1 : 0)))}
 
 vsupply vdd 0 {vdd}
 
 * enables and trim through 1 k
 ven enable_source 0 {vdd}
 ren enable_source en 1k
-vtune tune_source 0 {vtune_trim}
+vtune tune_source 0 {vtune_used}
 rtune tune_source vtune 1k
 vq0 q0_source 0 {vdd*(floor(q_trial/1)%2)}
 vq1 q1_source 0 {vdd*(floor(q_trial/2)%2)}
@@ -68,7 +72,7 @@ xbias_gm vdd 0 en bias_ok_gm vcm_gm ib_gm_copy ib_q_copy ib_cmp_copy ib_clk_copy
 xgm_copy vdd 0 ginp ginn vcm_gm ib_gm_copy en gm_outp gm_outn gm
 vgm_p vdd gm_outp 0
 vgm_n vdd gm_outn 0
-xload_q ib_q_copy ib_q_copy 0 0 sg13_lv_nmos w=2.5u l=0.5u ng=1 m=1
+xload_q ib_q_copy ib_q_copy 0 0 sg13_lv_nmos w=2.5u l=1u ng=2 m=1
 xload_cmp ib_cmp_copy ib_cmp_copy 0 0 sg13_lv_nmos w=4u l=0.3u ng=2 m=1
 xload_clk ib_clk_copy ib_clk_copy 0 0 sg13_lv_nmos w=4u l=0.3u ng=2 m=1
 xload_dac ib_dac_copy ib_dac_copy 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1

@@ -103,3 +103,35 @@ commit): 5.68 uA, as before these changes (5.8 uA in run A).
 Open: the pulse's fundamental and its history need the isrc node's capacitance cut (the 10 fF wire estimate
 alone is worth about 0.02 of the fundamental and 2% of history) and L3's outputs held still while the pulse
 flows, which are outside these two cells; within them, the changes above are what moved the figures.
+
+## Second round: the isrc node
+
+Where the figure goes (tt_1v20_27c, the bench's deck run by hand with the pass device's current saved, cells of
+commit ab4c0bf): the mean tank pulse is not flat on the top. It dips from 106 to 86 uA in the middle and has two
+peaks of 106 uA that set Ipk, because the on gate (L3's high output) falls 40 mV in 30 ps and rises again when L3
+changes between hold and track, isrc follows it as the steering device's source, and the isrc capacitance takes
+C dV/dt from the tank. On the top the pass device is in triode (isrc 0.44 V, common node 0.38 V), so the common
+node's capacitance is on isrc then, and the sink current dips with it (105 to 88 uA). The same mean pulse with a
+flat top at its mean level reads 0.392 instead of 0.360: the ripple costs about 0.03, the slow edges the rest. The
+edges lag the sink by 40 to 70 ps because isrc swings 0.25 V (0.44 V on the top, 0.68 V at the minimum) and that
+charge goes through the tank; the tail after the sink has stopped is the steering device charging isrc in weak
+inversion.
+
+What the blocks outside these two cells cost, hand runs at tt_1v20_27c (fundamental per peak, history, switched):
+as built 0.3603, 3.86%, 2.45%; without the 10 fF isrc wire estimate 0.3771, 2.00%, 0.11% (0.3745, 0.3758, 0.3680,
+0.3782 and 2.62, 2.19, 1.51, 1.55% at ss_1v08_m20c, ss_1v08_85c, ff_1v32_m20c, ff_1v32_85c); with the steering gates
+driven cleanly (the decision source through the latch's load in place of L3, dac_sin 21 ps later) 0.3896, 3.56%,
+2.74%, with a flat top; with both 0.3918, 1.62%, 0.13%. With both away the cell's own top is what is left: the
+sink current falls from 117 to 88 uA across it, because the common node, on isrc through the pass device in triode,
+rises 90 mV on the rising edge and falls 35 mV before the falling one; with that top flat the pulse would read 0.405.
+
+A cascode under the steering pair has no headroom: the steering sources sit 0.44 V above ground on the top at
+tt_1v20_27c and 0.32 V at ss_1v08_m20c, with the common node at 0.38 and 0.28 V; a cascode at 0.9 V put isrc at
+0.28 V, the pass device deep in triode and the figure at 0.317. Its source would swing by its own Vgs as isrc does.
+A standing 2 uA from isrc moved isrc's top level by 9 mV and added to the switched current (0.360). A larger clear
+PMOS pulls isrc higher at the minimum and delays the rise (0.355); an NMOS clear on the dump gate cannot take the
+foot's current, since the dump gate stays below the steering gate (0.352, switched 5.4%). A divider on the pass
+gate keeps the pass device saturated on the top and halves the dip (20 to 12 uA), but the sink narrows and Ipk
+falls (0.323 to 0.347 over the load, divider and phase tried). dac_sin later by 8.5 and 17 ps: 0.3616 and 0.3622,
+history 3.39 and 3.13%, switched 2.44 and 3.07%. None kept; doc/attempts/dac_pulse_loop.md has each with its
+figures.

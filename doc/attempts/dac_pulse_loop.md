@@ -96,3 +96,21 @@ The isrc wire estimate removed at every corner (hand runs, cells as built, the b
 ss_1v08_m20c, ss_1v08_85c, ff_1v32_m20c, ff_1v32_85c): fundamental per peak 0.3771, 0.3745, 0.3758, 0.3680, 0.3782
 (as built 0.3603, 0.3588, 0.3627, 0.3506, 0.3587); history 2.00, 2.62, 2.19, 1.51, 1.55% (as built 3.9, 6.6, 5.9,
 2.4, 2.5%); switched 0.11, 0.09, 0.28, 0.02, 0.21%; Ipk 108.9, 69.1, 72.6, 129.9, 148.7 uA.
+
+## 6. Dump bias: the common node moving less between the states
+
+The dump gate's bias raised by a shorter drop resistor (65 and 55 um instead of 75 um), so that the common node sits
+nearer the same level with the dump device on as with the pass device on (it moved 276 to 390 mV, then 311 to 399
+and 335 to 400 mV). Hand runs at tt_1v20_27c:
+- in the scratch bench with clean gates and no isrc wire (section 5, phase -50): 65 um 0.3925, 103.7 uA, history
+  1.25%, switched 0.04%; 55 um 0.3890, 101.1 uA, 0.92%, 0.02% (75 um: 0.3918, 1.62%, 0.13%);
+- in the bench as it is (L3, the wire, phase -25): 65 um 0.3576, 104.8 uA, 3.28%, 1.71%; 55 um 0.3510, 102.7 uA,
+  2.74%, 1.25% (75 um: 0.3603, 3.86%, 2.45%).
+The higher dump bias narrows the pulse: history falls, and the fundamental with it in the bench as it is. Not kept.
+
+## Result
+
+None of the six reaches 0.40; the cells stay as at commit ab4c0bf. Best hand-run figure at tt_1v20_27c in the
+bench as it is: 0.3622 (dac_sin 17 ps later), against 0.3603 as built. In the bench with L3's outputs held still and
+no isrc wire estimate the cell reads 0.3918 (0.3925 with the dump drop at 65 um), and about 0.405 if its own top
+were flat. The row stays at 0.40.

@@ -135,3 +135,12 @@ gate keeps the pass device saturated on the top and halves the dip (20 to 12 uA)
 falls (0.323 to 0.347 over the load, divider and phase tried). dac_sin later by 8.5 and 17 ps: 0.3616 and 0.3622,
 history 3.39 and 3.13%, switched 2.44 and 3.07%. None kept; doc/attempts/dac_pulse_loop.md has each with its
 figures.
+
+Result of the second round (schematic, `signoff sim signoff/kresa.toml dac_source --corner C --out build/r2f/C -j 1`
+at commit a0652fe, cells as at ab4c0bf; tt_1v20_27c, ss_1v08_m20c, ss_1v08_85c, ff_1v32_m20c, ff_1v32_85c):
+fundamental per peak 0.3603, 0.3588, 0.3627, 0.3506, 0.3587 (row at least 0.40: missed); history 3.86, 6.56, 5.92,
+2.42, 2.52% (row -1 to 1%: missed); switched current 2.45, 4.08, 4.94, 0.87, 1.77%; Ipk 107.0, 65.8, 67.9, 131.2,
+150.9 uA; dout margin 114.3, 97.5, 99.8, 127.8, 125.2 ps (met); 74 to 94 CPU-seconds a run. What is missing is
+mostly outside these two cells: L3's high output moving 40 mV on the top (about 0.03) and the 10 fF isrc wire
+(about 0.017 and 1.5 to 4% of history); with both away the cell reads 0.392 at tt_1v20_27c, and its own top, which
+droops with the common node, is what stands between that and 0.40.

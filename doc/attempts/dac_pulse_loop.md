@@ -95,7 +95,8 @@ read 0.405.
 The isrc wire estimate removed at every corner (hand runs, cells as built, the bench's phases; tt_1v20_27c,
 ss_1v08_m20c, ss_1v08_85c, ff_1v32_m20c, ff_1v32_85c): fundamental per peak 0.3771, 0.3745, 0.3758, 0.3680, 0.3782
 (as built 0.3603, 0.3588, 0.3627, 0.3506, 0.3587); history 2.00, 2.62, 2.19, 1.51, 1.55% (as built 3.9, 6.6, 5.9,
-2.4, 2.5%); switched 0.11, 0.09, 0.28, 0.02, 0.21%; Ipk 108.9, 69.1, 72.6, 129.9, 148.7 uA.
+2.4, 2.5%); switched 0.11, 0.09, 0.28, 0.02, 0.21%; Ipk 108.9, 69.1, 72.6, 129.9, 148.7 uA. With the wire at 4 fF
+instead of 10 fF: tt_1v20_27c 0.3689, 108.6 uA, 2.67%, 0.71%; ss_1v08_m20c 0.3716, 67.1 uA, 4.02%, 1.07%.
 
 ## 6. Dump bias: the common node moving less between the states
 

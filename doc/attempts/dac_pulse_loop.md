@@ -5,7 +5,8 @@ wire estimates, 40 ns from the operating point, the last 16 windows), read by sc
 per peak (row at least 0.40), history (row -1 to 1%), switched current at the nominal instant (under 5%), Ipk.
 
 "Hand run" means the deck that `signoff sim signoff/kresa.toml dac_source --corner C --out build/r2/base_tt -j 1`
-wrote at commit 87f32a2 (the cells of commit ab4c0bf), copied with its cells.spice, with the pass device's current
+wrote at commit 87f32a2 (the cells of commit ab4c0bf; at the other corners the decks that signoff wrote for
+build/c5/C at commit ab4c0bf, the same bench), copied with its cells.spice, with the pass device's current
 and the dump nodes added to `save` and `wrdata`, the one edit named in the attempt made to cells.spice or to the
 deck, and run by `ngspice -b run.sp` in its folder beside the run's .spiceinit; then
 `python3 scripts/pulse.py FOLDER`. The hand run of the unchanged deck reads what signoff reads (0.3603, 107.03 uA,

@@ -346,3 +346,29 @@ the typical corner ran on the same tank and search just before the commit), trim
 | ff_1v32_85c | 0.455 V | 5 | 2442.1 MHz | 44.78 | 42.3, 47.5 | 195.37 | 1.332 mS | 142.0 uA | 4.09% |
 
 Each corner's trim took 9 to 11 minutes of one core (about 20 tank AC runs and two phase transients).
+
+## Loop bench
+
+The loop ran at reltol 1e-4 with 2 ps steps and took 24 to 25 CPU-minutes a run with every core busy. Three runs
+of the same deck at tt_1v20_27c, -6 dBFS (commit 2c160e2's circuit, hand runs of the deck that signoff wrote,
+`python3 scripts/loop_post.py` on each) compare the step control: reltol 1e-4 and 2 ps read replica 22.26 dB,
+pulse 0.3659, history 4.44%, ready 86.25 ns, power 17.636 mW, applied -6.31 dBFS; 5 ps steps alone 22.91 dB,
+0.3662, 4.26%, 86.25 ns, 17.625 mW, -6.30 dBFS in 20 CPU-minutes; reltol 1e-3 with 5 ps steps 21.75 dB, 0.3663,
+4.06%, 86.26 ns, 17.628 mW, -6.29 dBFS in 12.2 CPU-minutes. reltol 1e-3 with 2 ps steps was no faster than the
+first. The loop bench now runs at reltol 1e-3 with 5 ps steps. The replica figure moves by up to 0.6 dB between
+runs that differ only numerically, because the bitstreams part after a few hundred decisions; one record's replica
+carries that much scatter, while power, wake-up, level and pulse agree within 1%.
+
+The transistor loop's replica at tt_1v20_27c (22.3 dB) stood 7 dB under the behavioural loop with the plan's
+pulse. The behavioural loop with the pulse measured in the same run (0.366 fundamental per peak, read from the
+sink current over the record and written to pulse_shape.txt) at Q 49 reads 22.1 dB mean at 0.81 T and 22.4 dB at
+0.87 T (`python3 scripts/ideal_loop.py --q 49.2 --delay 0.81 0.87 --kind pulse_shape.txt`, 48 records): the whole
+gap is the pulse, and no other block adds distortion that the loop shows.
+
+The DAC peak was the median of the periods' peaks. With history the peaks fall in two groups, and the median
+jumps between them with the record's start; it is now the mean of the middle half of the peaks.
+
+A reversed DAC polarity was caught only by the loop's replica guard, which takes a whole loop run a corner. The
+polarity bench holds the comparator input 10 mV apart through the tank-like source, one sign and then the other,
+and reads which tank node the sink current comes from, in 12 ns from the operating point (65 CPU-seconds at
+tt_1v20_27c): 0.997 of the current comes from the higher node.

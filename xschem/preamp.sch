@@ -105,13 +105,13 @@ C {sg13g2_pr/cap_cmim.sym} 1000 50 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m
 C {devices/lab_pin.sym} 1000 20 0 0 {name=l63 lab=vbn}
 C {devices/lab_pin.sym} 1000 80 0 0 {name=l64 lab=vss}
 T {dominant pole of the swing loop} 1020 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -600 -900 0 0 {name=R4 w=1e-6 l=3.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -600 -900 0 0 {name=R4 w=1e-6 l=2.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -600 -930 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} -600 -870 0 0 {name=l66 lab=first_n}
-C {sg13g2_pr/rppd.sym} -400 -900 0 0 {name=R5 w=1e-6 l=3.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 -900 0 0 {name=R5 w=1e-6 l=2.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -400 -930 0 0 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} -400 -870 0 0 {name=l68 lab=first_p}
-T {0.5 v drop at full tail, gain 2.5} -580 -910 0 0 0.2 0.2 {}
+T {0.8 ma, 0.3 v drop at balance} -580 -910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -620 -750 0 0 {name=M15 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -600 -780 0 0 {name=l69 lab=first_n}
 C {devices/lab_pin.sym} -640 -750 0 0 {name=l70 lab=inp}
@@ -123,73 +123,31 @@ C {devices/lab_pin.sym} -440 -750 0 0 {name=l74 lab=inn}
 C {devices/lab_pin.sym} -400 -720 0 0 {name=l75 lab=first_tail}
 C {devices/lab_pin.sym} -400 -750 0 0 {name=l76 lab=vss}
 T {about 25 ff on the tank} -380 -740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -520 -600 0 0 {name=M17 l=0.3u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -520 -600 0 0 {name=M17 l=0.3u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -500 -630 0 0 {name=l77 lab=first_tail}
 C {devices/lab_pin.sym} -540 -600 0 0 {name=l78 lab=vbn}
 C {devices/lab_pin.sym} -500 -570 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} -500 -600 0 0 {name=l80 lab=vss}
-T {one latch tail, 0.6 ma} -480 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -200 -900 0 0 {name=R6 w=1e-6 l=3.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} -200 -930 0 0 {name=l81 lab=vdd}
-C {devices/lab_pin.sym} -200 -870 0 0 {name=l82 lab=second_n}
-C {sg13g2_pr/rppd.sym} 0 -900 0 0 {name=R7 w=1e-6 l=3.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 -930 0 0 {name=l83 lab=vdd}
-C {devices/lab_pin.sym} 0 -870 0 0 {name=l84 lab=second_p}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 -750 0 0 {name=M18 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -200 -780 0 0 {name=l85 lab=second_n}
-C {devices/lab_pin.sym} -240 -750 0 0 {name=l86 lab=first_p}
-C {devices/lab_pin.sym} -200 -720 0 0 {name=l87 lab=second_tail}
-C {devices/lab_pin.sym} -200 -750 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -750 0 0 {name=M19 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 0 -780 0 0 {name=l89 lab=second_p}
-C {devices/lab_pin.sym} -40 -750 0 0 {name=l90 lab=first_n}
-C {devices/lab_pin.sym} 0 -720 0 0 {name=l91 lab=second_tail}
-C {devices/lab_pin.sym} 0 -750 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -120 -600 0 0 {name=M20 l=0.3u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -100 -630 0 0 {name=l93 lab=second_tail}
-C {devices/lab_pin.sym} -140 -600 0 0 {name=l94 lab=vbn}
-C {devices/lab_pin.sym} -100 -570 0 0 {name=l95 lab=vss}
-C {devices/lab_pin.sym} -100 -600 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/rppd.sym} 200 -900 0 0 {name=R8 w=1e-6 l=3.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 200 -930 0 0 {name=l97 lab=vdd}
-C {devices/lab_pin.sym} 200 -870 0 0 {name=l98 lab=third_n}
-C {sg13g2_pr/rppd.sym} 400 -900 0 0 {name=R9 w=1e-6 l=3.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 -930 0 0 {name=l99 lab=vdd}
-C {devices/lab_pin.sym} 400 -870 0 0 {name=l100 lab=third_p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 -750 0 0 {name=M21 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 200 -780 0 0 {name=l101 lab=third_n}
-C {devices/lab_pin.sym} 160 -750 0 0 {name=l102 lab=second_p}
-C {devices/lab_pin.sym} 200 -720 0 0 {name=l103 lab=third_tail}
-C {devices/lab_pin.sym} 200 -750 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 -750 0 0 {name=M22 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 400 -780 0 0 {name=l105 lab=third_p}
-C {devices/lab_pin.sym} 360 -750 0 0 {name=l106 lab=second_n}
-C {devices/lab_pin.sym} 400 -720 0 0 {name=l107 lab=third_tail}
-C {devices/lab_pin.sym} 400 -750 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -600 0 0 {name=M23 l=0.3u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 300 -630 0 0 {name=l109 lab=third_tail}
-C {devices/lab_pin.sym} 260 -600 0 0 {name=l110 lab=vbn}
-C {devices/lab_pin.sym} 300 -570 0 0 {name=l111 lab=vss}
-C {devices/lab_pin.sym} 300 -600 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 -900 0 0 {name=R10 w=1e-6 l=3.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {4/3 of a latch tail} -480 -580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -900 0 0 {name=R10 w=1e-6 l=4.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -930 0 0 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 600 -870 0 0 {name=l114 lab=outn}
-C {sg13g2_pr/rppd.sym} 800 -900 0 0 {name=R11 w=1e-6 l=3.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 -900 0 0 {name=R11 w=1e-6 l=4.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 -930 0 0 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 800 -870 0 0 {name=l116 lab=outp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 -750 0 0 {name=M24 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 600 -780 0 0 {name=l117 lab=outn}
-C {devices/lab_pin.sym} 560 -750 0 0 {name=l118 lab=third_p}
-C {devices/lab_pin.sym} 600 -720 0 0 {name=l119 lab=fourth_tail}
+C {devices/lab_pin.sym} 560 -750 0 0 {name=l118 lab=first_p}
+C {devices/lab_pin.sym} 600 -720 0 0 {name=l119 lab=second_tail}
 C {devices/lab_pin.sym} 600 -750 0 0 {name=l120 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 -750 0 0 {name=M25 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 -780 0 0 {name=l121 lab=outp}
-C {devices/lab_pin.sym} 760 -750 0 0 {name=l122 lab=third_n}
-C {devices/lab_pin.sym} 800 -720 0 0 {name=l123 lab=fourth_tail}
+C {devices/lab_pin.sym} 760 -750 0 0 {name=l122 lab=first_n}
+C {devices/lab_pin.sym} 800 -720 0 0 {name=l123 lab=second_tail}
 C {devices/lab_pin.sym} 800 -750 0 0 {name=l124 lab=vss}
-T {four stages of gain 2.5} 820 -740 0 0 0.2 0.2 {}
+T {second stage, 0.6 ma; cm about 0.8 v into l1} 820 -740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 -600 0 0 {name=M26 l=0.3u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 700 -630 0 0 {name=l125 lab=fourth_tail}
+C {devices/lab_pin.sym} 700 -630 0 0 {name=l125 lab=second_tail}
 C {devices/lab_pin.sym} 660 -600 0 0 {name=l126 lab=vbn}
 C {devices/lab_pin.sym} 700 -570 0 0 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 700 -600 0 0 {name=l128 lab=vss}

@@ -192,17 +192,10 @@ C {devices/lab_pin.sym} 1770 770 0 0 {name=l_s2t_d sig_type=std_logic lab=tail_s
 C {devices/lab_pin.sym} 1730 800 0 0 {name=l_s2t_g sig_type=std_logic lab=ib_clk}
 C {devices/lab_pin.sym} 1770 830 0 0 {name=l_s2t_s sig_type=std_logic lab=tail_ground}
 C {devices/lab_pin.sym} 1770 800 0 0 {name=l_s2t_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 250 1000 0 0 {name=CDELAYP model=cap_cmim w=5.4e-6 l=5.4e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 250 970 0 0 {name=l_delayp_t sig_type=std_logic lab=s3p}
-C {devices/lab_pin.sym} 250 1030 0 0 {name=l_delayp_b sig_type=std_logic lab=vss}
-T {44 ff, sets the 40 ps lead} 270 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 1000 0 0 {name=CDELAYN model=cap_cmim w=5.4e-6 l=5.4e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 970 0 0 {name=l_delayn_t sig_type=std_logic lab=s3n}
-C {devices/lab_pin.sym} 500 1030 0 0 {name=l_delayn_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 750 1000 0 0 {name=RS3P w=1e-6 l=2.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 750 970 0 0 {name=l_rs3p_t sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 750 1030 0 0 {name=l_rs3p_b sig_type=std_logic lab=s3p}
-T {extra stage for ck1 only} 770 940 0 0 0.2 0.2 {}
+T {drives ck1 and ck3, loaded by their 24 um pairs} 770 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 1000 0 0 {name=RS3N w=1e-6 l=2.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 970 0 0 {name=l_rs3n_t sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1000 1030 0 0 {name=l_rs3n_b sig_type=std_logic lab=s3n}
@@ -224,18 +217,18 @@ C {devices/lab_pin.sym} 1770 1000 0 0 {name=l_s3t_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 750 1200 0 0 {name=RB3P w=2e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 750 1170 0 0 {name=l_rb3p_t sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 750 1230 0 0 {name=l_rb3p_b sig_type=std_logic lab=ck3p}
-T {ck3 driver, 2 ma, 0.45 v at ss} 770 1140 0 0 0.2 0.2 {}
+T {ck3 driver, 2 ma, 0.45 v at ss; in phase with ck1} 770 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 1200 0 0 {name=RB3N w=2e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 1170 0 0 {name=l_rb3n_t sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1000 1230 0 0 {name=l_rb3n_b sig_type=std_logic lab=ck3n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 1200 0 0 {name=MB3P l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1270 1170 0 0 {name=l_b3p_d sig_type=std_logic lab=ck3n}
-C {devices/lab_pin.sym} 1230 1200 0 0 {name=l_b3p_g sig_type=std_logic lab=s2p}
+C {devices/lab_pin.sym} 1230 1200 0 0 {name=l_b3p_g sig_type=std_logic lab=s3p}
 C {devices/lab_pin.sym} 1270 1230 0 0 {name=l_b3p_s sig_type=std_logic lab=tail_b3}
 C {devices/lab_pin.sym} 1270 1200 0 0 {name=l_b3p_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MB3N l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1170 0 0 {name=l_b3n_d sig_type=std_logic lab=ck3p}
-C {devices/lab_pin.sym} 1480 1200 0 0 {name=l_b3n_g sig_type=std_logic lab=s2n}
+C {devices/lab_pin.sym} 1480 1200 0 0 {name=l_b3n_g sig_type=std_logic lab=s3n}
 C {devices/lab_pin.sym} 1520 1230 0 0 {name=l_b3n_s sig_type=std_logic lab=tail_b3}
 C {devices/lab_pin.sym} 1520 1200 0 0 {name=l_b3n_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1750 1200 0 0 {name=MB3T l=0.3u w=2u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}

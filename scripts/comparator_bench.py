@@ -20,7 +20,6 @@ LARGE = 20e-3
 # power-down at the operating point with the sines held, en rising at EN_TIME; the sines start once the bias
 # cell has settled (ib_cmp within 0.5% by 36 ns at ss_1v08_m20c), then the phases of one transient
 EN_TIME = 0.2e-9
-LEAD_PERIODS = 2
 LAG = 0.85 * PERIOD
 
 # measured sequence after the search, relative to the offset; MEASURED marks the measured periods
@@ -35,10 +34,10 @@ PREAMP_GUESS = 50e-12
 
 # run lengths: the short set for sign-off, the full set to check it against
 LENGTHS = {
-    "short": {"start": 118, "settle": 4, "coarse_span": 28e-3, "coarse": 12, "fine_span": 2.5e-3, "fine": 14,
-              "sine": 10, "step": 2e-12, "max_step": 100e-12},
-    "full": {"start": 118, "settle": 8, "coarse_span": 28e-3, "coarse": 24, "fine_span": 2.5e-3, "fine": 24,
-             "sine": 12, "step": 2e-12, "max_step": 2e-12},
+    "short": {"start": 118, "settle": 3, "lead": 1, "trail": 1, "coarse_span": 28e-3, "coarse": 9,
+              "fine_span": 2.5e-3, "fine": 12, "sine": 9, "step": 2e-12, "max_step": 100e-12},
+    "full": {"start": 118, "settle": 8, "lead": 2, "trail": 2, "coarse_span": 28e-3, "coarse": 24,
+             "fine_span": 2.5e-3, "fine": 24, "sine": 12, "step": 2e-12, "max_step": 2e-12},
 }
 
 SAVED = ["vck1", "vck3", "vin", "vsource", "vpre", "vg"]
@@ -200,7 +199,7 @@ def sequence_points(start, center=0.0):
 
 def timeline(lengths):
     """Pause times (whole periods) that end the settling, coarse, fine, sequence and sine phases."""
-    search = lambda periods: LEAD_PERIODS + 2 * periods + 2
+    search = lambda periods: lengths["lead"] + 2 * periods + lengths["trail"]
     ends = {}
     ends["settle"] = lengths["start"] + lengths["settle"]
     ends["coarse"] = ends["settle"] + search(lengths["coarse"])
@@ -235,9 +234,9 @@ class Control:
             self.lines.append("alter @vinput_%s[pwl] = [ %s ]" % (side, " ".join(values[side])))
 
 
-def search_lines(control, name, pause, center, span, periods):
-    """Ramp about center after the pause; the next pause reads the flips into center_NAME."""
-    start = "%.6g + shift" % ((pause + LEAD_PERIODS) * PERIOD)
+def search_lines(control, name, pause, center, span, periods, lead):
+    """Ramp about center after the pause and lead periods; the next pause reads the flips into found_NAME."""
+    start = "%.6g + shift" % ((pause + lead) * PERIOD)
     control.lines.append("let start_%s = %s" % (name, start))
     control.pwl([("%.6g" % (pause * PERIOD), "held"), ("%.6g" % (pause * PERIOD + EDGE), "%s - %g" % (center, span)),
                  ("start_%s" % name, "%s - %g" % (center, span)),
@@ -286,12 +285,12 @@ def control_text(lengths):
     control.lines = lines
     align_lines(control, "settle", ends["settle"])
     control.lines.append("let held = 0")
-    search_lines(control, "coarse", ends["settle"], "0", lengths["coarse_span"], lengths["coarse"])
+    search_lines(control, "coarse", ends["settle"], "0", lengths["coarse_span"], lengths["coarse"], lengths["lead"])
     control.lines.append("resume")
 
     control.lines.append(read_search_lines("coarse", ends["coarse"], "0", lengths["coarse_span"], lengths["coarse"]))
     align_lines(control, "coarse", ends["coarse"])
-    search_lines(control, "fine", ends["coarse"], "found_coarse", lengths["fine_span"], lengths["fine"])
+    search_lines(control, "fine", ends["coarse"], "found_coarse", lengths["fine_span"], lengths["fine"], lengths["lead"])
     control.lines.append("resume")
 
     control.lines.append(read_search_lines("fine", ends["fine"], "found_coarse", lengths["fine_span"], lengths["fine"]))

@@ -35,7 +35,7 @@ PREAMP_GUESS = 50e-12
 # run lengths: the short set for sign-off, the full set to check it against
 LENGTHS = {
     "short": {"start": 118, "settle": 3, "lead": 1, "trail": 1, "coarse_span": 28e-3, "coarse": 9,
-              "fine_span": 2.5e-3, "fine": 12, "sine": 9, "step": 2e-12, "max_step": 100e-12},
+              "fine_span": 2.5e-3, "fine": 12, "sine": 10, "step": 2e-12, "max_step": 100e-12},
     "full": {"start": 118, "settle": 8, "lead": 2, "trail": 2, "coarse_span": 28e-3, "coarse": 24,
              "fine_span": 2.5e-3, "fine": 24, "sine": 12, "step": 2e-12, "max_step": 2e-12},
 }

@@ -1,0 +1,62 @@
+# Comparator, clock lead and bench: notes for docs/design-notes.md
+
+Figures are schematic, from `signoff sim signoff/core.toml comparator --corner CORNER --samples 0` unless a
+line names another command; the commit is given in the report that goes with these notes.
+
+## Comparator bench
+
+The operating point after each `reset` failed in some mismatch samples because every static clock state leaves
+one latch holding, and the solver could land on its balanced point. The bench now runs one transient per
+sample from an operating point in power-down (en low, clock and DAC sines held at zero), raises en at 0.2 ns
+and starts both sines at 118 periods (36.2 ns). Between its phases the transient pauses (`stop when time`),
+and the control block reads the last phase and sets the next one's input with `alter @vinput_p[pwl]` and
+`alter @vsine_p[sin]`, then `resume`. There is no `reset`, no second operating point and no `rshunt`.
+
+The bias cell brings ib_cmp within 1% of its final value 24 ns after en at tt_1v20_27c and 36 ns at
+ss_1v08_m20c (47 ns to 0.1%), and its clock runs only from about 8.5 ns after en at tt. With the sines on from
+the start, L1's edge moved by 117 ps between 8.5 and 27 ns as ib_clk settled, and the sequence then arrived a
+period late. The sines now start once the bias has settled, and the edge's phase is read again at every pause
+(it moves by under 0.2 ps between the fine search and the sequence).
+
+At the first pause ngspice prints "Too many iterations without convergence" and "simulation interrupted",
+later pauses print "pause requested"; the run goes on correctly after `resume`. The log check counts these
+against the "condition met: stop" lines. `rusage totaltime` prints nothing after a resumed transient, so the
+bench takes ngspice's CPU time from the operating system (user plus system time of the ngspice child).
+`.options klu` stopped with a singular matrix on a PSP noise node and is not used.
+
+Shortening, per sample: the sines start after an idle power-up with steps of up to 100 ps (the idle 36 ns
+take about 500 time points); the coarse ramp spans +-28 mV over 9 periods each way, the fine ramp +-2.5 mV
+over 12 (0.42 mV a period); one lead and one trailing period per ramp; the sine runs 10 periods. The full set
+(`COMPARATOR_LENGTHS=full`: 24 and 24 periods, 8 settling periods, 2 ps steps) is the reference.
+
+## Preamplifier
+
+Two resistor-loaded stages cannot give L1 the 20 mV at its edge that four gave. A stage's gain is its gm/Id
+times the drop across one load at balance, and the drop is held by the next stage's headroom: the first
+stage's output feeds the second stage's pair, whose tail needs about 0.2 V at ss_1v08_m20c, and the second
+stage's output is L1's input common mode. With about 0.3 V of drop and gm/Id near 8 each stage gains 2 to 3.5.
+In a preamplifier-and-L1 trial deck at ss_1v08_m20c (ideal 34 uA into ib_cmp, CML pulse clocks), 2 mV after
+-20 mV gave at L1's edge: 7.7 mV with two copies of the old stage, 11.3 to 11.8 mV with second-stage loads of
+4.5 to 6 kohm-class (rppd 1 um by 4.5 to 6 um), and lower with more current at the same drop. More gain at
+lower current (larger loads) was slower: 6.3 mV at the edge for 16 mV final.
+
+With the second stage's output common mode at 0.70 V (2.6 um, 0.8 mA first stage; 12 um pair, 0.8 mA, 5 um
+load second stage) the bench read only 237 mV at ss_1v08_m20c and 2.5 mV of hysteresis: L1's data pair then
+leaves its clock switch and tail in triode while tracking. The chosen stages keep about 0.8 V into L1: first
+stage 8 um pair, 0.8 mA, rppd 1 um by 2.6 um; second stage 8 um pair, 0.6 mA, rppd 1 um by 4.5 um. L1 starts
+from 8 to 11 mV over the corners (preamp_at_edge_mv), half of what four stages gave.
+
+## Loop delay and L3's clock
+
+The sine mode (100 mV differential at the source, 88 mV at the pins; 0.75 fs, 45 degrees from zero at each
+estimated sampling instant, so every decision is firm) reads the preamplifier's delay from each input zero
+crossing to its output's, and the gates' crossing after the L1 edge that decided it. With four stages and ck3
+43 ps ahead of ck1 it read 0.77 T at tt_1v20_27c and ss_1v08_m20c (preamplifier 74 and 80 ps). Two stages cut
+the preamplifier's sine delay to 39 to 49 ps, and with the same clocks the loop delay fell to 0.63 to 0.67 T.
+
+ck3 now comes from the same CML stage as ck1 (s3, whose two 44 fF MIM delay capacitors gave way to the ck3
+driver's gates, so ck1's delay hardly moves). With ck3 2.8 ps ahead of ck1 at every corner the loop delay read
+0.732 (ff_1v32_85c), 0.737 (ff_1v32_m20c), 0.765 (tt), 0.795 (ss_1v08_m20c) and 0.808 T (ss_1v08_85c): the
+preamplifier (39 to 49 ps) and L3 after its opening (32 to 47 ps) both slow down at the ss corners, a spread of
+0.076 T against a window of 0.08 T. A gate load like three latch clock pairs (24 um) on each side of ck3 made
+it lag ck1 by 9 ps, which put the corners at 0.761 to 0.836 T, inside by 1 to 4 ps only.

@@ -12,7 +12,7 @@ SOURCE_OHMS = 1500
 SINE_OHMS = 50
 CLOCK_AMPLITUDE = 0.4
 DAC_AMPLITUDE = 0.3
-CLOCK_LEAD = 40e-12
+CLOCK_LEAD = -8e-12
 PULSE_EDGE = 22e-12
 OVERDRIVE = 2e-3
 LARGE = 20e-3
@@ -34,10 +34,10 @@ PREAMP_GUESS = 50e-12
 
 # run lengths: the short set for sign-off, the full set to check it against
 LENGTHS = {
-    "short": {"start": 118, "settle": 3, "lead": 1, "trail": 1, "coarse_span": 28e-3, "coarse": 9,
-              "fine_span": 2.5e-3, "fine": 12, "sine": 10, "step": 2e-12, "max_step": 100e-12},
+    "short": {"start": 118, "settle": 2, "lead": 1, "trail": 1, "coarse_span": 28e-3, "coarse": 9,
+              "fine_span": 2.5e-3, "fine": 12, "sine": 10, "step": 2e-12, "max_step": 300e-12, "trtol": 14},
     "full": {"start": 118, "settle": 8, "lead": 2, "trail": 2, "coarse_span": 28e-3, "coarse": 24,
-             "fine_span": 2.5e-3, "fine": 24, "sine": 12, "step": 2e-12, "max_step": 2e-12},
+             "fine_span": 2.5e-3, "fine": 24, "sine": 12, "step": 2e-12, "max_step": 2e-12, "trtol": 7},
 }
 
 SAVED = ["vck1", "vck3", "vin", "vsource", "vpre", "vg"]
@@ -164,7 +164,9 @@ def summary(results):
         if not chosen:
             raise BenchError("no measured period of the %s sign" % name)
         figures["decision_%s_mv" % name] = min(r["decision"] for r in chosen) * 1e3
-    figures["preamp_at_edge_mv"] = min(r["preamp_at_edge"] for r in results) * 1e3
+    # the preamplifier's output at the edge about its own output at the offset: half the worst +- pair
+    worst = [min(r["preamp_at_edge"] for r in results if r["sign"] == sign) for sign in (+1, -1)]
+    figures["preamp_at_edge_mv"] = 0.5 * sum(worst) * 1e3
     for key, name in DELAY_NAMES.items():
         values = [r[key] for r in results]
         if None not in values:
@@ -204,7 +206,7 @@ def timeline(lengths):
     ends["settle"] = lengths["start"] + lengths["settle"]
     ends["coarse"] = ends["settle"] + search(lengths["coarse"])
     ends["fine"] = ends["coarse"] + search(lengths["fine"])
-    ends["sequence"] = ends["fine"] + len(SEQUENCE) + 2
+    ends["sequence"] = ends["fine"] + len(SEQUENCE) + 1
     ends["sine"] = ends["sequence"] + SINE_SETTLE + lengths["sine"]
     return ends
 
@@ -280,8 +282,6 @@ def control_text(lengths):
         lines.append("stop when time = %s" % t(ends[phase]))
     lines.append("tran %.3gp %.6gp 0 %.3gp" % (lengths["step"] * 1e12, ends["sine"] * PERIOD * 1e12,
                                                 lengths["max_step"] * 1e12))
-    lines.append("rusage totaltime")
-
     control.lines = lines
     align_lines(control, "settle", ends["settle"])
     control.lines.append("let held = 0")
@@ -319,7 +319,6 @@ def control_text(lengths):
         control.lines.append("alter @vsine_%s[sin] = [ 0 %g %.8g $&sine_start 0 45 ]" % (
             side, half * SINE_AMPLITUDE, SINE_FREQUENCY))
     control.lines.append("resume")
-    control.lines.append("rusage totaltime")
     control.lines.append("""let vck1 = v(ck1p)-v(ck1n)
 let vck3 = v(ck3p)-v(ck3n)
 let vin = v(inp)-v(inn)
@@ -391,7 +390,7 @@ xmseqn clk_seq_load clk_seq vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1 m=1"""
 
 
 def pulse_clock_lines():
-    """Full-swing clocks through 50 ohm, ck1 rising at half a period, ck3 leading by CLOCK_LEAD."""
+    """Full-swing clocks through 50 ohm, ck1 rising at half a period, ck3 leading by CLOCK_LEAD (lagging when negative)."""
     width = PERIOD / 2 - PULSE_EDGE
     lines = ["xmclk ib_clk ib_clk vss vss sg13_lv_nmos w=2u l=0.3u ng=1 m=1"]
     for name, rising in (("ck1", PERIOD / 2), ("ck3", PERIOD / 2 - CLOCK_LEAD)):
@@ -414,6 +413,7 @@ def deck_text(header, netlist, comparator, clocks="shaper", lengths=None):
 .include {netlist}
 .include {comparator}
 .param start={lengths["start"] * PERIOD:.6g}
+.options trtol={lengths["trtol"]}
 vsupply vdd 0 {{vdd}}
 vground vss 0 0
 

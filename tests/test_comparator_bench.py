@@ -126,6 +126,12 @@ class Decisions(unittest.TestCase):
         figures = bench.summary(bench.decision_figures(late, applied, {1: +1, 3: -1}))
         self.assertAlmostEqual(figures["preamp_at_edge_mv"], -10, delta=0.01)
 
+    def test_preamp_at_edge_about_its_own_offset(self):
+        waves, applied = step_waves([-1, 1, 1, -1, -1], 250e-12, 40e-12)
+        waves["vpre"] = waves["vpre"] - 0.004
+        figures = bench.summary(bench.decision_figures(waves, applied, {1: +1, 3: -1}))
+        self.assertAlmostEqual(figures["preamp_at_edge_mv"], 10, delta=0.01)
+
     def test_worst_in_both_orders(self):
         first = [{"sign": +1, "decision": 0.8, "preamp_at_edge": 0.02, "preamp": 1e-11, "latch3": 6e-11, "switching": 2e-10},
                  {"sign": -1, "decision": 0.3, "preamp_at_edge": 0.01, "preamp": 2e-11, "latch3": 5e-11, "switching": 2.5e-10}]
@@ -137,7 +143,7 @@ class Decisions(unittest.TestCase):
             self.assertAlmostEqual(figures["switching_ps"], 250)
             self.assertAlmostEqual(figures["latch3_delay_ps"], 60)
             self.assertAlmostEqual(figures["preamp_delay_ps"], 20)
-            self.assertAlmostEqual(figures["preamp_at_edge_mv"], 10)
+            self.assertAlmostEqual(figures["preamp_at_edge_mv"], 15)
 
     def test_one_missing_crossing_drops_that_delay(self):
         first = [{"sign": +1, "decision": 0.8, "preamp_at_edge": 0.02, "preamp": 1e-11, "latch3": None, "switching": None},
@@ -207,7 +213,7 @@ class Sequence(unittest.TestCase):
             ends = bench.timeline(lengths)
             order = [ends[k] for k in ("settle", "coarse", "fine", "sequence", "sine")]
             self.assertEqual(order, sorted(order))
-            self.assertEqual(ends["sequence"] - ends["fine"], len(bench.SEQUENCE) + 2)
+            self.assertEqual(ends["sequence"] - ends["fine"], len(bench.SEQUENCE) + 1)
 
     def test_short_runs_are_shorter(self):
         short, full = bench.timeline(bench.LENGTHS["short"]), bench.timeline(bench.LENGTHS["full"])
@@ -323,7 +329,7 @@ class PulseDeck(unittest.TestCase):
     def test_full_swing_clocks_replace_the_shaper(self):
         self.assertNotIn("clock_shaper", self.deck)
         self.assertIn("vck1p ck1p_drive 0 pulse(0 {vdd} {start+142.55p} 22.0p 22.0p 131.55p 307.10p)", self.deck)
-        self.assertIn("vck3p ck3p_drive 0 pulse(0 {vdd} {start+102.55p}", self.deck)
+        self.assertIn("vck3p ck3p_drive 0 pulse(0 {vdd} {start+150.55p}", self.deck)
         self.assertIn("rck3n ck3n_drive ck3n 50", self.deck)
 
     def test_unknown_clock_source_fails(self):

@@ -60,3 +60,26 @@ driver's gates, so ck1's delay hardly moves). With ck3 2.8 ps ahead of ck1 at ev
 preamplifier (39 to 49 ps) and L3 after its opening (32 to 47 ps) both slow down at the ss corners, a spread of
 0.076 T against a window of 0.08 T. A gate load like three latch clock pairs (24 um) on each side of ck3 made
 it lag ck1 by 9 ps, which put the corners at 0.761 to 0.836 T, inside by 1 to 4 ps only.
+
+A fixed lag cannot track the corner, and CML stage delays (rppd times gate capacitance) move the wrong way or
+too little. What tracks is ck3's edge rate: its differential swing is about 0.32 V at ss_1v08_m20c and 0.75 V
+at ff_1v32_85c. An rppd of 1 um by 18 um from ck3p to the shaper's footer node (tail_ground, so nothing flows
+in power-down) pulls ck3p 53 to 68 mV below ck3n on average; L3 opens when ck3p - ck3n falls through zero, so
+it opens earlier by that offset over the edge's slope, more where ck3 is slow. With a 9 um resistor and 48 um
+of gate load the spread fell from 0.076 to 0.023 T; with 80 um of load the ss corners came out below the fast
+ones. The kept values are 18 um and 56 um: the loop delay reads 0.774 (ff_1v32_85c), 0.776 (ff_1v32_m20c),
+0.800 (tt_1v20_27c), 0.783 (ss_1v08_m20c) and 0.817 T (ss_1v08_85c); ck3's falling edge (L3's opening) is 4 to
+11 ps after ck1's, its rising edge 18 to 26 ps after.
+
+The gate load lowers ck3's swing: 0.32 V (differential peak) at ss_1v08_m20c instead of 0.45 V, 0.54 V at
+tt_1v20_27c. L3 still holds and tracks at every corner in the bench; the divider, clocked from ck3 through its
+coupling capacitors, needs its own check in the clock shaper bench.
+
+## Late decisions
+
+L3 now opens after L2 has held for 4 to 11 ps, so a firm decision switches the gates at one instant per corner
+(switching_sine_ps, 186 to 203 ps after L1's edge). A 2 mV decision after the opposite period crosses 0 to 1 ps
+later at tt_1v20_27c and the ff corners, 12 ps later at ss_1v08_m20c and 24 ps later at ss_1v08_85c
+(switching_ps against switching_sine_ps): L2 has not resolved when L3 opens there, and L3 passes its late
+regeneration on. A near-metastable decision can still move the gates later, up to L3's closing; L3 is
+transparent for half a period.

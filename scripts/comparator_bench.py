@@ -34,8 +34,8 @@ PREAMP_GUESS = 50e-12
 
 # run lengths: the short set for sign-off, the full set to check it against
 LENGTHS = {
-    "short": {"start": 118, "settle": 2, "lead": 1, "trail": 1, "coarse_span": 28e-3, "coarse": 9,
-              "fine_span": 2.5e-3, "fine": 12, "sine": 10, "step": 2e-12, "max_step": 300e-12, "trtol": 14},
+    "short": {"start": 118, "settle": 3, "lead": 1, "trail": 1, "coarse_span": 26e-3, "coarse": 10,
+              "fine_span": 3e-3, "fine": 13, "sine": 10, "step": 2e-12, "max_step": 100e-12, "trtol": 14},
     "full": {"start": 118, "settle": 8, "lead": 2, "trail": 2, "coarse_span": 28e-3, "coarse": 24,
              "fine_span": 2.5e-3, "fine": 24, "sine": 12, "step": 2e-12, "max_step": 2e-12, "trtol": 7},
 }
@@ -264,10 +264,10 @@ echo start {name} = $&start_{name}
 
 
 def align_lines(control, name, pause):
-    """Phase of L1's sampling edge within the period, read again at each pause while the bias settles."""
+    """Phase of L1's sampling edge in the second last period before the pause, read again at every pause."""
     control.lines.append("let vck1 = v(ck1p)-v(ck1n)")
-    control.lines.append("meas tran edge_%s when vck1=0 rise=1 from=%.6g" % (name, (pause - 3) * PERIOD))
-    control.lines.append("let shift = edge_%s - %.6g" % (name, (pause - 3) * PERIOD))
+    control.lines.append("meas tran edge_%s when vck1=0 rise=1 from=%.6g" % (name, (pause - 2) * PERIOD))
+    control.lines.append("let shift = edge_%s - %.6g" % (name, (pause - 2) * PERIOD))
     control.lines.append("echo clock shift %s = $&shift" % name)
 
 
@@ -536,6 +536,8 @@ def main():
     text, cpu = run_ngspice(workdir, deck)
     shift = clock_shift(text)
     drift = shift - clock_shift(text, "fine")
+    for name in ("settle", "coarse"):
+        clock_shift(text, name)
     applied = parse_number(text, "search fine =")
     fine_start = parse_number(text, "start fine =")
     sequence_start = parse_number(text, "start sequence =")

@@ -24,10 +24,14 @@ against the "condition met: stop" lines. `rusage totaltime` prints nothing after
 bench takes ngspice's CPU time from the operating system (user plus system time of the ngspice child).
 `.options klu` stopped with a singular matrix on a PSP noise node and is not used.
 
-Shortening, per sample: the sines start after an idle power-up with steps of up to 100 ps (the idle 36 ns
+Shortening, per sample: the sines start after an idle power-up with steps of up to 300 ps (the idle 36 ns
 take about 500 time points); the coarse ramp spans +-28 mV over 9 periods each way, the fine ramp +-2.5 mV
-over 12 (0.42 mV a period); one lead and one trailing period per ramp; the sine runs 10 periods. The full set
-(`COMPARATOR_LENGTHS=full`: 24 and 24 periods, 8 settling periods, 2 ps steps) is the reference.
+over 12 (0.42 mV a period); one lead and one trailing period per ramp, two settling periods, the sequence and
+a sine run of 10 periods; trtol 14. The full set (`COMPARATOR_LENGTHS=full`: 24 and 24 periods, 8 settling
+periods, 2 ps steps, trtol 7) is the reference. At ss_1v08_m20c (nominal) the steps went: 65 s of CPU with
+12/14-period ramps and 100 ps idle steps, 56 s with 9/12 periods, 48 s with trtol 14, for 321.2, 321.1 and
+321.9 mV and 0.783 T each. Most of the cost is the active part, about 30 time points a period with the clock
+shaper, dac_source and dac_switch running; the old bench ran 2 ps steps throughout.
 
 ## Preamplifier
 

@@ -105,13 +105,13 @@ C {sg13g2_pr/cap_cmim.sym} 1000 50 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m
 C {devices/lab_pin.sym} 1000 20 0 0 {name=l63 lab=vbn}
 C {devices/lab_pin.sym} 1000 80 0 0 {name=l64 lab=vss}
 T {dominant pole of the swing loop} 1020 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -600 -900 0 0 {name=R4 w=1e-6 l=2.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -600 -900 0 0 {name=R4 w=1e-6 l=3.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -600 -930 0 0 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} -600 -870 0 0 {name=l66 lab=first_n}
-C {sg13g2_pr/rppd.sym} -400 -900 0 0 {name=R5 w=1e-6 l=2.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 -900 0 0 {name=R5 w=1e-6 l=3.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -400 -930 0 0 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} -400 -870 0 0 {name=l68 lab=first_p}
-T {0.8 ma, 0.3 v drop at balance} -580 -910 0 0 0.2 0.2 {}
+T {0.8 ma, 0.35 v drop at balance} -580 -910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -620 -750 0 0 {name=M15 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -600 -780 0 0 {name=l69 lab=first_n}
 C {devices/lab_pin.sym} -640 -750 0 0 {name=l70 lab=inp}
@@ -129,10 +129,10 @@ C {devices/lab_pin.sym} -540 -600 0 0 {name=l78 lab=vbn}
 C {devices/lab_pin.sym} -500 -570 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} -500 -600 0 0 {name=l80 lab=vss}
 T {4/3 of a latch tail} -480 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -900 0 0 {name=R10 w=1e-6 l=4.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -900 0 0 {name=R10 w=1e-6 l=3.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -930 0 0 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 600 -870 0 0 {name=l114 lab=outn}
-C {sg13g2_pr/rppd.sym} 800 -900 0 0 {name=R11 w=1e-6 l=4.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 -900 0 0 {name=R11 w=1e-6 l=3.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 -930 0 0 {name=l115 lab=vdd}
 C {devices/lab_pin.sym} 800 -870 0 0 {name=l116 lab=outp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 -750 0 0 {name=M24 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 800 -780 0 0 {name=l121 lab=outp}
 C {devices/lab_pin.sym} 760 -750 0 0 {name=l122 lab=first_n}
 C {devices/lab_pin.sym} 800 -720 0 0 {name=l123 lab=second_tail}
 C {devices/lab_pin.sym} 800 -750 0 0 {name=l124 lab=vss}
-T {second stage, 0.6 ma; cm about 0.8 v into l1} 820 -740 0 0 0.2 0.2 {}
+T {0.6 ma; cm about 0.85 v into l1, which keeps its last decision below} 820 -740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 -600 0 0 {name=M26 l=0.3u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 -630 0 0 {name=l125 lab=second_tail}
 C {devices/lab_pin.sym} 660 -600 0 0 {name=l126 lab=vbn}

@@ -145,7 +145,7 @@ C {devices/lab_pin.sym} 800 -780 0 0 {name=l121 lab=outp}
 C {devices/lab_pin.sym} 760 -750 0 0 {name=l122 lab=first_n}
 C {devices/lab_pin.sym} 800 -720 0 0 {name=l123 lab=second_tail}
 C {devices/lab_pin.sym} 800 -750 0 0 {name=l124 lab=vss}
-T {0.6 ma; cm about 0.85 v into l1, which keeps its last decision below} 820 -740 0 0 0.2 0.2 {}
+T {0.6 ma; cm about 0.85 v into l1, or l1 keeps its last decision} 820 -740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 -600 0 0 {name=M26 l=0.3u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 -630 0 0 {name=l125 lab=second_tail}
 C {devices/lab_pin.sym} 660 -600 0 0 {name=l126 lab=vbn}

@@ -41,14 +41,20 @@ stage's output feeds the second stage's pair, whose tail needs about 0.2 V at ss
 stage's output is L1's input common mode. With about 0.3 V of drop and gm/Id near 8 each stage gains 2 to 3.5.
 In a preamplifier-and-L1 trial deck at ss_1v08_m20c (ideal 34 uA into ib_cmp, CML pulse clocks), 2 mV after
 -20 mV gave at L1's edge: 7.7 mV with two copies of the old stage, 11.3 to 11.8 mV with second-stage loads of
-4.5 to 6 kohm-class (rppd 1 um by 4.5 to 6 um), and lower with more current at the same drop. More gain at
+rppd 1 um by 4.5 to 6 um (about 1.2 to 1.6 kohm), and lower with more current at the same drop. More gain at
 lower current (larger loads) was slower: 6.3 mV at the edge for 16 mV final.
 
 With the second stage's output common mode at 0.70 V (2.6 um, 0.8 mA first stage; 12 um pair, 0.8 mA, 5 um
 load second stage) the bench read only 237 mV at ss_1v08_m20c and 2.5 mV of hysteresis: L1's data pair then
-leaves its clock switch and tail in triode while tracking. The chosen stages keep about 0.8 V into L1: first
-stage 8 um pair, 0.8 mA, rppd 1 um by 2.6 um; second stage 8 um pair, 0.6 mA, rppd 1 um by 4.5 um. L1 starts
-from 8 to 11 mV over the corners (preamp_at_edge_mv), half of what four stages gave.
+leaves its clock switch and tail in triode while tracking, and with ck1's 0.45 V swing at that corner the hold
+side keeps part of the tail, so L1 keeps part of its last decision. A second stage on 4.5 um loads (about
+0.8 V common mode) read 321 mV nominally, but in mismatch samples 12 and 14 the fine search found no flip:
+in sample 12 (ib_cmp 28.5 uA, 16% low from the bias cell's own mismatch) the comparator flipped up at 3.3 mV
+and did not flip back down until the preamplifier's output was 20 mV the other way. With 3.4 um second-stage
+loads sample 12 read -145 mV (hysteresis 4.2 mV), with 3.1 um loads on both stages 294 mV (2.3 mV), with
+3.6 um and 3.1 um 289 mV (1.8 mV). The kept stages: first 8 um pair, 0.8 mA, rppd 1 um by 3.1 um; second
+8 um pair, 0.6 mA, rppd 1 um by 3.1 um, about 0.85 V into L1. L1 starts from about 7 mV (sample 12) where
+four stages gave 23 mV.
 
 ## Loop delay and L3's clock
 

@@ -236,21 +236,21 @@ C {devices/lab_pin.sym} 1770 1170 0 0 {name=l_b3t_d sig_type=std_logic lab=tail_
 C {devices/lab_pin.sym} 1730 1200 0 0 {name=l_b3t_g sig_type=std_logic lab=ib_clk}
 C {devices/lab_pin.sym} 1770 1230 0 0 {name=l_b3t_s sig_type=std_logic lab=tail_ground}
 C {devices/lab_pin.sym} 1770 1200 0 0 {name=l_b3t_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=MLAG3P l=0.13u w=56u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=MLAG3P l=0.13u w=88u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1170 0 0 {name=l_lag3p_d sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l_lag3p_g sig_type=std_logic lab=ck3p}
 C {devices/lab_pin.sym} 2020 1230 0 0 {name=l_lag3p_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 1200 0 0 {name=l_lag3p_b sig_type=std_logic lab=vss}
-T {gate load like seven latch clock pairs: ck3 lags ck1} 2040 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 1200 0 0 {name=MLAG3N l=0.13u w=56u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gate load like eleven latch clock pairs: ck3 lags ck1} 2040 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 1200 0 0 {name=MLAG3N l=0.13u w=88u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2270 1170 0 0 {name=l_lag3n_d sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2230 1200 0 0 {name=l_lag3n_g sig_type=std_logic lab=ck3n}
 C {devices/lab_pin.sym} 2270 1230 0 0 {name=l_lag3n_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2270 1200 0 0 {name=l_lag3n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2500 1200 0 0 {name=RSKEW w=1e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2500 1200 0 0 {name=RSKEW w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2500 1170 0 0 {name=l_skew_t sig_type=std_logic lab=ck3p}
 C {devices/lab_pin.sym} 2500 1230 0 0 {name=l_skew_b sig_type=std_logic lab=tail_ground}
-T {ck3p about 80 mv low: l3 opens earlier on a slower ck3 edge} 2520 1140 0 0 0.2 0.2 {}
+T {ck3p about 60 mv low: l3 opens earlier on a slower ck3 edge} 2520 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 750 1400 0 0 {name=RB1P w=2e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 750 1370 0 0 {name=l_rb1p_t sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 750 1430 0 0 {name=l_rb1p_b sig_type=std_logic lab=ck1p}

@@ -247,10 +247,10 @@ C {devices/lab_pin.sym} 2270 1170 0 0 {name=l_lag3n_d sig_type=std_logic lab=vss
 C {devices/lab_pin.sym} 2230 1200 0 0 {name=l_lag3n_g sig_type=std_logic lab=ck3n}
 C {devices/lab_pin.sym} 2270 1230 0 0 {name=l_lag3n_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2270 1200 0 0 {name=l_lag3n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2500 1200 0 0 {name=RSKEW w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2500 1200 0 0 {name=RSKEW w=1e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2500 1170 0 0 {name=l_skew_t sig_type=std_logic lab=ck3p}
 C {devices/lab_pin.sym} 2500 1230 0 0 {name=l_skew_b sig_type=std_logic lab=tail_ground}
-T {ck3p about 60 mv low: l3 opens earlier on a slower ck3 edge} 2520 1140 0 0 0.2 0.2 {}
+T {ck3p about 40 mv low: l3 opens earlier on a slower ck3 edge} 2520 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 750 1400 0 0 {name=RB1P w=2e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 750 1370 0 0 {name=l_rb1p_t sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 750 1430 0 0 {name=l_rb1p_b sig_type=std_logic lab=ck1p}

@@ -236,21 +236,21 @@ C {devices/lab_pin.sym} 1770 1170 0 0 {name=l_b3t_d sig_type=std_logic lab=tail_
 C {devices/lab_pin.sym} 1730 1200 0 0 {name=l_b3t_g sig_type=std_logic lab=ib_clk}
 C {devices/lab_pin.sym} 1770 1230 0 0 {name=l_b3t_s sig_type=std_logic lab=tail_ground}
 C {devices/lab_pin.sym} 1770 1200 0 0 {name=l_b3t_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=MLAG3P l=0.13u w=88u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=MLAG3P l=0.13u w=108u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1170 0 0 {name=l_lag3p_d sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l_lag3p_g sig_type=std_logic lab=ck3p}
 C {devices/lab_pin.sym} 2020 1230 0 0 {name=l_lag3p_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 1200 0 0 {name=l_lag3p_b sig_type=std_logic lab=vss}
-T {gate load like eleven latch clock pairs: ck3 lags ck1} 2040 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2250 1200 0 0 {name=MLAG3N l=0.13u w=88u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gate load like 14 latch clock pairs: ck3 lags ck1} 2040 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2250 1200 0 0 {name=MLAG3N l=0.13u w=108u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2270 1170 0 0 {name=l_lag3n_d sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2230 1200 0 0 {name=l_lag3n_g sig_type=std_logic lab=ck3n}
 C {devices/lab_pin.sym} 2270 1230 0 0 {name=l_lag3n_s sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2270 1200 0 0 {name=l_lag3n_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2500 1200 0 0 {name=RSKEW w=1e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2500 1200 0 0 {name=RSKEW w=1e-6 l=36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2500 1170 0 0 {name=l_skew_t sig_type=std_logic lab=ck3p}
 C {devices/lab_pin.sym} 2500 1230 0 0 {name=l_skew_b sig_type=std_logic lab=tail_ground}
-T {ck3p about 40 mv low: l3 opens earlier on a slower ck3 edge} 2520 1140 0 0 0.2 0.2 {}
+T {ck3p about 35 mv low: l3 opens earlier on a slower ck3 edge} 2520 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 750 1400 0 0 {name=RB1P w=2e-6 l=3.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 750 1370 0 0 {name=l_rb1p_t sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 750 1430 0 0 {name=l_rb1p_b sig_type=std_logic lab=ck1p}
@@ -274,11 +274,11 @@ C {devices/lab_pin.sym} 1730 1400 0 0 {name=l_b1t_g sig_type=std_logic lab=ib_cl
 C {devices/lab_pin.sym} 1770 1430 0 0 {name=l_b1t_s sig_type=std_logic lab=tail_ground}
 C {devices/lab_pin.sym} 1770 1400 0 0 {name=l_b1t_b sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 1600 0 0 {name=CCLOCKP model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l_clockp_t sig_type=std_logic lab=ck3p}
+C {devices/lab_pin.sym} 0 1570 0 0 {name=l_clockp_t sig_type=std_logic lab=ck1p}
 C {devices/lab_pin.sym} 0 1630 0 0 {name=l_clockp_b sig_type=std_logic lab=divider_clock_p}
 T {level shift for the latch clocks} 20 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 250 1600 0 0 {name=CCLOCKN model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 250 1570 0 0 {name=l_clockn_t sig_type=std_logic lab=ck3n}
+C {devices/lab_pin.sym} 250 1570 0 0 {name=l_clockn_t sig_type=std_logic lab=ck1n}
 C {devices/lab_pin.sym} 250 1630 0 0 {name=l_clockn_b sig_type=std_logic lab=divider_clock_n}
 C {sg13g2_pr/rppd.sym} 500 1600 0 0 {name=RCLOCKP w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 500 1570 0 0 {name=l_rclockp_t sig_type=std_logic lab=clock_bias_run}

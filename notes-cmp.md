@@ -33,6 +33,19 @@ periods, 2 ps steps, trtol 7) is the reference. At ss_1v08_m20c (nominal) the st
 321.9 mV and 0.783 T each. Most of the cost is the active part, about 30 time points a period with the clock
 shaper, dac_source and dac_switch running; the old bench ran 2 ps steps throughout.
 
+Check of the short set against the full set at ss_1v08_m20c, same design (commit 4ca1fc5's schematics; short
+set as in commit f20bb8d and since): decision, loop delay, offset, hysteresis, CPU.
+
+| run | full | short |
+|---|---|---|
+| nominal | 320.7 mV, 0.7825 T, -0.001 mV, 0.62 mV, 309 s | 321.9 mV, 0.7829 T (trtol trial before f20bb8d), 48 s |
+| sample 1 | 351.5 mV, 0.7529 T, -0.216 mV, 1.46 mV, 408 s | 356.6 mV, 0.7463 T, -0.267 mV, 2.31 mV, 37 s |
+| sample 2 | 318.1 mV, 0.7919 T, -3.960 mV, 0.62 mV, 427 s | 319.2 mV, 0.7933 T, -3.829 mV, 0.92 mV, 47 s |
+| sample 3 | 300.3 mV, 0.8023 T, -3.776 mV, 0.42 mV, 346 s | 300.2 mV, 0.8046 T, -3.755 mV, 0.92 mV, 48 s |
+
+The short set reads the decision 0 to 5 mV higher, the loop delay within 0.007 T and the offset within 0.13 mV;
+its hysteresis steps by 0.46 mV, the fine ramp's step.
+
 ## Preamplifier
 
 Two resistor-loaded stages cannot give L1 the 20 mV at its edge that four gave. A stage's gain is its gm/Id
@@ -72,24 +85,44 @@ preamplifier (39 to 49 ps) and L3 after its opening (32 to 47 ps) both slow down
 it lag ck1 by 9 ps, which put the corners at 0.761 to 0.836 T, inside by 1 to 4 ps only.
 
 A fixed lag cannot track the corner, and CML stage delays (rppd times gate capacitance) move the wrong way or
-too little. What tracks is ck3's edge rate: its differential swing is about 0.32 V at ss_1v08_m20c and 0.75 V
-at ff_1v32_85c. An rppd of 1 um by 18 um from ck3p to the shaper's footer node (tail_ground, so nothing flows
-in power-down) pulls ck3p 53 to 68 mV below ck3n on average; L3 opens when ck3p - ck3n falls through zero, so
-it opens earlier by that offset over the edge's slope, more where ck3 is slow. With a 9 um resistor and 48 um
-of gate load the spread fell from 0.076 to 0.023 T; with 80 um of load the ss corners came out below the fast
-ones. The kept values are 18 um and 56 um: the loop delay reads 0.774 (ff_1v32_85c), 0.776 (ff_1v32_m20c),
-0.800 (tt_1v20_27c), 0.783 (ss_1v08_m20c) and 0.817 T (ss_1v08_85c); ck3's falling edge (L3's opening) is 4 to
-11 ps after ck1's, its rising edge 18 to 26 ps after.
+too little. What tracks is ck3's edge rate: its differential swing is smallest at ss_1v08_m20c and largest at
+ff_1v32_85c. An rppd from ck3p to the shaper's footer node (tail_ground, so nothing flows in power-down) pulls
+ck3p below ck3n on average; L3 opens when ck3p - ck3n falls through zero, so it opens earlier by that offset
+over the edge's slope, more where ck3 is slow. With a 9 um resistor and 48 um of gate load the spread fell from
+0.076 to 0.023 T; with 80 um of load the ss corners came out below the fast ones. With 56 um and 18 um, and the
+second preamplifier stage on 4.5 um loads, the loop delay read 0.774 to 0.817 T; the preamplifier on 3.1 um
+loads is faster (sine delay 33 to 43 ps) and moved the fast corners to 0.758. With 88 um of gate load and a 1 um by
+30 um resistor (ck3p about 40 mV below ck3n) four corners read 0.774 to 0.815 T (commit 886cb0d, with the divider
+still on ck3; ff_1v32_m20c not run).
 
-The gate load lowers ck3's swing: 0.32 V (differential peak) at ss_1v08_m20c instead of 0.45 V, 0.54 V at
-tt_1v20_27c. L3 still holds and tracks at every corner in the bench; the divider, clocked from ck3 through its
-coupling capacitors, needs its own check in the clock shaper bench.
+The gate load lowers ck3's swing: with the 24 um resistor and 88 um of load its differential amplitude was
+0.26 V at ss_1v08_m20c (ck1 0.44 V) and 0.67 V at ff_1v32_85c (ck1 0.93 V). L3 still resolves with it, but the
+divide-by-two latch, clocked from ck3 through its coupling capacitors, stopped at ss_1v08_m20c: one rising
+edge of clk_seq in the clock shaper bench (ck3 swing 265 mV per side), where it was sized for 0.42 to 0.45 V.
+Clocked from s3 instead it gave one edge too. The divider now takes ck1 (414 mV per side at ss_1v08_m20c in a
+75 ns trial of the clock shaper bench: 4 rising edges of clk_seq between 50 and 74.5 ns after the start, en at
+12 ns; the design before these changes, with ck3 at 451 mV, gave 6). Its coupling capacitors moved from ck3
+to ck1, which took 7 ps of ck3's lag; the gate load is 108 um and the skew resistor 36 um to put it back.
+
+The skew ties L3's opening to ck3's swing and so to ib_clk: over the 40 mismatch samples at ss_1v08_m20c
+the loop delay spreads far more than between corners (0.64 to 0.84 T with the 24 um resistor, nominal 0.761),
+because the bias cell's own mismatch moves ib_clk and ib_cmp by up to -16% (sample 12) and the clock swing with
+them. The row is nominal at each corner; the loop will see this spread.
 
 ## Late decisions
 
-L3 now opens after L2 has held for 4 to 11 ps, so a firm decision switches the gates at one instant per corner
-(switching_sine_ps, 186 to 203 ps after L1's edge). A 2 mV decision after the opposite period crosses 0 to 1 ps
-later at tt_1v20_27c and the ff corners, 12 ps later at ss_1v08_m20c and 24 ps later at ss_1v08_85c
-(switching_ps against switching_sine_ps): L2 has not resolved when L3 opens there, and L3 passes its late
-regeneration on. A near-metastable decision can still move the gates later, up to L3's closing; L3 is
-transparent for half a period.
+L3 opens 10 to 19 ps after ck1's falling edge, that is after L2 has begun to hold, so a firm decision (the sine)
+switches the gates at one instant per corner: 207 to 210 ps after L1's edge, 195 ps at ss_1v08_m20c. A 2 mV decision after the opposite period crosses later where L2 has not resolved when L3 opens, and
+L3 passes its late regeneration on: within 1.3 ps at tt_1v20_27c and the ff corners, 19 ps later at
+ss_1v08_m20c and 34 ps at ss_1v08_85c (switching_ps against switching_sine_ps, commit 2d12e34), up to 247 ps after L1's
+edge in mismatch sample 12 at ss_1v08_m20c. A near-metastable decision can move the gates as late as L3's
+closing, half a period after it opens; a shorter transparency needs a narrower L3 clock.
+
+At ss_1v08_85c the later L3 leaves the 2 mV decision at 307 ps at only 158 mV (row 1 is held at
+ss_1v08_m20c, where the 40 samples read 262 to 353 mV).
+
+## Result (schematic, commit 2d12e34)
+
+`signoff sim signoff/core.toml comparator -j 2`: comparator_decision 261.7 to 353.2 mV over 40 samples at
+ss_1v08_m20c (sample 12 lowest; limit 250), loop_delay 0.773 (ss_1v08_m20c), 0.786 (ff_1v32_85c), 0.788 (ff_1v32_m20c), 0.808
+(tt_1v20_27c) and 0.814 T (ss_1v08_85c), 44.7 s of CPU a sample (29.8 CPU-minutes for the 40), measured with the machine's other jobs running.

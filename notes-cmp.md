@@ -103,6 +103,11 @@ Clocked from s3 instead it gave one edge too. The divider now takes ck1 (414 mV 
 75 ns trial of the clock shaper bench: 4 rising edges of clk_seq between 50 and 74.5 ns after the start, en at
 12 ns; the design before these changes, with ck3 at 451 mV, gave 6). Its coupling capacitors moved from ck3
 to ck1, which took 7 ps of ck3's lag; the gate load is 108 um and the skew resistor 36 um to put it back.
+The clock shaper bench at ss_1v08_m20c (`signoff sim signoff/kresa.toml clock_shaper`, commit 2d12e34) then
+reads 7 rising edges of clk_seq in its 8-period window from 62 ns (one fewer than a divider running from the
+window's start: it starts later), none while stopped and 8 after the restart; ck1 416 mV and ck3 262 mV per
+side, ck3p's top 170 mV below vdd, ck3 rising 27 ps after ck1, duty 49.7%, 4.4 mA running and 13 nA in
+power-down.
 
 The skew ties L3's opening to ck3's swing and so to ib_clk: over the 40 mismatch samples at ss_1v08_m20c
 the loop delay spreads far more than between corners (0.64 to 0.84 T with the 24 um resistor, nominal 0.761),

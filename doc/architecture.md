@@ -29,12 +29,19 @@ Every current input `ib_*` of a block is a current that the bias block sources f
 diode-connected NMOS inside the receiving block, which mirrors it where needed. A current input that
 carries no current turns its block off. Enables and trim bits are CMOS levels, high is on.
 
-Clocks are CML pairs from the clock shaper: the high level is 30 to 70 mV below vdd and the swing is
+Clocks are CML pairs from the clock shaper. ck1's high level is 30 to 70 mV below vdd and its swing is
 0.42 to 0.91 V per side over the corners (0.71 V at typical). The sampling edge of L1 is the rising
 edge of ck1p - ck1n: L1 tracks while ck1p < ck1n and holds while ck1p > ck1n, and L2 tracks while
-ck1p > ck1n. ck3 has the phase of ck1 but arrives about 40 ps earlier, and L3 tracks while ck3p < ck3n.
-L3 therefore opens before the middle of the period, which takes the preamplifier's delay back out of
-the loop delay (second review, case 1).
+ck1p > ck1n. ck3 comes from the same stage as ck1 and carries a gate load like three latches' clock pairs,
+so it lags ck1 slightly; L3 tracks while ck3p < ck3n. A 1 um by 36 um rppd from ck3p to the shaper's
+footer node pulls ck3p below ck3n on average, so L3 opens earlier by that offset over ck3's edge rate,
+more where ck3 is slow: its opening, 4 to 19 ps after ck1's falling edge, tracks the corner, and the loop
+delay from a tank-amplitude sine to the switching instant reads 0.77 to 0.81 T (budget 0.80 T, row
+loop_delay 0.76 to 0.84 T). ck3's swing is lower than ck1's (0.26 V per side at ss_1v08_m20c), and
+its high level sits up to 0.23 V below vdd. The divide-by-eight takes ck1.
+
+The preamplifier has two resistor-loaded stages (8 um pairs, 0.8 and 0.6 mA, rppd loads of 1 um by
+3.1 um), about 0.85 V of common mode into L1.
 
 dp > dn means that the comparator found tp above tn at L1's sampling edge. L3's CML outputs drive the
 steering pair directly (the device on tp has its gate on dp), so the sink current goes into tp, which

@@ -25,18 +25,20 @@ The first cut's mirrors were 0.5 um long, the diode 2.5 um by 0.5 um as one fing
 fingers. The diode's Vt mismatch (3.5 mV one sigma for 1.25 um2) at gm/Id of about 11/V gave about 4% of tail current.
 The mirrors are now 1 um long at half the W/L (diode 2.5 um by 1 um in two 1.25 um fingers; base 37.5 um; trim bits
 1.25 um by 2^b), so every matched device is drawn of the same 1.25 um by 1 um finger: twice the gate area and
-stronger inversion (lower gm/Id), for a smaller current error at the same gate capacitance per unit of current.
+stronger inversion (lower gm/Id) give a smaller current error; the gate capacitance on ib_q doubles.
 For the layout: the diode's two fingers at the centre of the base's 30, common centroid, dummies at the row ends;
 the trim bits interdigitated with the base in the same row. Mdiode stays one instance (the loop bench reads ib_q as
 its drain current); each matched device is its own instance, none is copied with m.
 
-A first try at 1 um and the full W/L (four times the gate area on ib_q) with the series switch left alone slowed
-the Q current: the mirrors leave triode when the series switch closes, and their channel charge kicks the gate
-line (+37 to +51 mV in the first cut); a larger gate line recovers more slowly, and at ss_1v08_m20c it also had not
-settled from en when en_q rose. The tail is now steered: while en_q is low, a switch (Mdump, as large as Menable)
-takes the mirror current to vdd, so tb and the mirrors stay in saturation and the gate line moves 4 to 6 mV when
-en_q rises; the inverter for en_q_b is inside the tank. While en is high and en_q low (about 40 ns of each wake-up)
-the dumped tail draws its 0.3 to 0.9 mA from vdd; in power-down ib_q is off and so is the tail.
+In the first cut the mirrors sit in triode with tb at 0 V while en_q is low; when the series switch closes they
+leave triode and their channel charge kicks the gate line (+37 to +51 mV), which the diode then recovers. The tail
+is now steered: while en_q is low, a switch (Mdump, as large as Menable) takes the mirror current to vdd, so tb and
+the mirrors stay in saturation and the gate line moves 4 to 6 mV when en_q rises; the inverter for en_q_b is inside
+the tank. While en is high and en_q low (about 40 ns of each wake-up) the dumped tail draws its 0.3 to 0.9 mA from
+vdd; in power-down ib_q is off and so is the tail. A first try at 1 um with the full W/L (four times the gate area
+on ib_q), already steered, settled 12.3 ns after en_q at tt_1v20_27c but 21.8 ns at ss_1v08_m20c: ib_q had not
+settled from en when en_q rose 60 ns later (the tail was still 7.6% low). Half the W/L (twice the area) keeps it
+near the first cut's figure.
 
 Q current after en_q, scratch deck build/scratch/wake.py (not committed; the tank bench's circuit with en at 20 ns
 and en_q at 80 ns through 1 k, corner libraries, committed trim codes), cross pair's current averaged over each
@@ -59,13 +61,21 @@ ib_q) then, 555 uA (26.4) now. The committed trim (made on the first cut) theref
 
 Over 40 samples at tt_1v20_27c with the tail above, trimmed to Q 44 (code 17, vtune 0.372 V, given as a trial trim
 with `--at q_set=17 --at vtune_set=0.372`): Q 35.8 to 54.6, mean 43.0, 11 samples under 40; one sigma of 1/Q
-2.33e-3 against 2.91e-3 in the first cut (20% less). Command: `signoff sim signoff/kresa.toml tank --corner
-tt_1v20_27c --at q_set=17 --at vtune_set=0.372`, commit af2a3ae. So the new row tank_q_mismatch (40 to 120, 40
-samples at tt_1v20_27c) is met with the committed trim (Q 57.4 nominal) but missed once the trim aims at 44: a
-one-sigma spread of about 10% of 1/Q leaves no room for 2.2 sigma between 44 and 40. The rest of the spread is the
+2.33e-3. Command: `signoff sim signoff/kresa.toml tank --corner tt_1v20_27c --at q_set=17 --at vtune_set=0.372`,
+tank as committed in af2a3ae. With the committed trim (code 23, which now reads Q 57.4 nominal): Q 43.6 to 79.5,
+all 40 met, one sigma of 1/Q 2.51e-3 against 2.91e-3 in the first cut at the same code (14% less). Command:
+`signoff sim signoff/kresa.toml tank --corner tt_1v20_27c`, commit f88d580. So the new row tank_q_mismatch (40 to
+120, 40 samples at tt_1v20_27c) is met on this branch but will be missed once the trim aims at 44: a one-sigma
+spread of about 10% of 1/Q leaves no room for 2.2 sigma between 44 and 40. It then needs a pending row, such as
+`kresa:spec:tank_q_mismatch  missed at a Q 44 trim: 35.8 to 54.6 over 40 samples at tt_1v20_27c, 11 under 40; the
+bias reference's mismatch sets half the spread`. The rest of the spread is the
 bias reference's own mismatch (its 2 um by 0.5 um MM1 against MM2 and R1 set ib_q for every block), which the tank
 cannot take out; the bias block's MPq is held at 0.8 times MP2's W at the same length, so its area is fixed by the
-ratio, and its share (0.42e-3) is small. At a Q 50 target the same spread would give about 42 to 68.
+ratio, and its share (0.42e-3) is small. At a Q 50 target the same spread would give about 42 to 68 (estimate, not run).
+
+Ring-down at ff_1v32_m20c over 40 samples with that corner's Q 44 trim (code 8, vtune 0.398 V): 23.3 to 37.4 dB,
+all met (first cut at its Q 51 trim: 16.2 to 34.3 dB). Command: `signoff sim signoff/kresa.toml ringdown --corner
+ff_1v32_m20c --at q_set=8 --at vtune_set=0.398`, commit af2a3ae, 44 minutes of one core.
 
 ### Trim at Q 44
 
@@ -84,3 +94,25 @@ the typical corner ran on the same tank and search just before the commit), trim
 | ff_1v32_85c | 0.455 V | 5 | 2442.1 MHz | 44.78 | 42.3, 47.5 | 195.37 | 1.332 mS | 142.0 uA | 4.09% |
 
 Each corner's trim took 9 to 11 minutes of one core (about 20 tank AC runs and two phase transients).
+
+### Other figures of this branch
+
+- Tank rows with the committed trim, all five corners (`signoff sim signoff/kresa.toml tank --corner <all five>
+  --samples 0`, tank of af2a3ae): f0 2441.2 to 2442.0 MHz, Q 57.4 (tt_1v20_27c), 84.2 (ss_1v08_m20c), 64.1
+  (ss_1v08_85c), 52.8 (ff_1v32_m20c), 47.5 (ff_1v32_85c); all met.
+- Power-down at ff_1v32_85c (`signoff sim signoff/kresa.toml powerdown --corner ff_1v32_85c`, tank of af2a3ae):
+  6.41 uA (run D read 5.9 uA); met. The dump switch sits on with en low, but ib_q is off, so the tail carries
+  nothing.
+
+### Seen in files this branch does not change
+
+- benches/loop.sp reads ib_q as the drain current of xtank.xmdiode and takes the tail design as (15 + code / 2)
+  ib_q with ib_q nominal 20 uA: the diode is kept one instance and those ratios and that current are kept.
+- benches/clock_shaper.sp stands in for the tank's ib_q diode with 2 um by 0.5 um, and scripts/comparator_bench.py
+  with 2 um by 0.3 um; the tank's is now 2.5 um by 1 um (ib_q sits about 40 mV higher at typical, 0.478 V against 0.437 V).
+- benches/startup.sp holds the reference's design current per locked corner_index only, so at a crossed corner its
+  ratio is void once the reference is more than 10% off the borrowed corner's (sweeps/crossed-corners.md).
+- xschem/bias.sch: the reference core's mismatch (MM1 2 um by 0.5 um against MM2, R1, MP1, MP2) moves every ib_*
+  and sets about half of the tank's Q spread; a larger MM1 and MM2 (same L) would be the next step there.
+- The trim bench's dac_phase at tt_1v20_27c came out 195.7 degrees against the committed 199.0; the phase search
+  does not involve the tank, so the comparator or DAC changes since the committed trim move it.

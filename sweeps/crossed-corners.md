@@ -1,0 +1,51 @@
+# Crossed corners
+
+Outside CI. `make crossed` runs `signoff sim sweeps/crossed.toml tank tank_trim startup clock_shaper dac_source
+powerdown --out build/crossed` and `signoff sim sweeps/crossed-core.toml comparator --out build/crossed-core`,
+printing both into build/crossed.log and build/crossed-core.log. All figures are schematic.
+
+## Corners
+
+| corner | MOS | resistors, capacitors | vdd | temp | trim taken (corner_index) |
+|---|---|---|---|---|---|
+| ff_wcs_1v20_27c | ff | wcs | 1.2 V | 27 C | tt_1v20_27c (0): same supply and temperature |
+| ss_bcs_1v20_27c | ss | bcs | 1.2 V | 27 C | tt_1v20_27c (0): same supply and temperature |
+| ss_1v32_85c | ss | wcs | 1.32 V | 85 C | ss_1v08_85c (2): same process and temperature |
+
+ff_wcs and ss_bcs are the brief's sf and fs, MOS against passives; they are not the kit's mos_sf and mos_fs, which
+skew NMOS against PMOS. The crossed pair is at 1.2 V and 27 C so that it shows the process crossing alone. The
+benches read trim/trim.spice (the committed trim, made on the first cut's tank) through corner_index. The
+tank_trim bench (scripts/trim_tank.py under signoff, the tank part of the trim only, Q target 44) trims the tank at
+each crossed corner itself, and its rows say whether a trim there would land.
+
+The comparator bench of signoff/core.toml runs at ss_bcs_1v20_27c only (slow MOS, low resistor values in the
+rppd-loaded preamplifier and latches), without mismatch samples.
+
+## Run of f88d580 (2026-12-20, 07:15 UTC, `make crossed CROSSED_JOBS=1`)
+
+The tank is this branch's (1 um tail mirrors, steered tail); trim/trim.spice is the committed one, made on the
+first cut's tank, so the tank rows read the trim's drift as well as the crossing.
+
+| corner | figure | value | limit | verdict |
+|---|---|---|---|---|
+| ff_wcs_1v20_27c | tank.f0_mhz, typical trim | 2360.7 MHz | 2437 to 2447 | missed |
+| ff_wcs_1v20_27c | tank.q, typical trim | 41.95 (40.5, 43.5 at code 22, 24) | 40 to 120 | met |
+| ff_wcs_1v20_27c | tank_trim.f0_mhz, trimmed there | 2442.45 MHz (vtune 0.469 V, code 19) | 2437 to 2447 | met |
+| ff_wcs_1v20_27c | tank_trim.q, trimmed there | 44.37 (42.6, 46.2) | 40 to 120 | met |
+| ss_bcs_1v20_27c | tank.f0_mhz, typical trim | 2531.0 MHz | 2437 to 2447 | missed |
+| ss_bcs_1v20_27c | tank.q, typical trim | 121.5 (109.3, 136.6) | 40 to 120 | missed |
+| ss_bcs_1v20_27c | tank_trim.f0_mhz, trimmed there | 2441.86 MHz (vtune 0.279 V, code 13) | 2437 to 2447 | met |
+| ss_bcs_1v20_27c | tank_trim.q, trimmed there | 43.57 (41.8, 45.5) | 40 to 120 | met |
+| ss_1v32_85c | tank.f0_mhz, ss_1v08_85c trim | 2271.3 MHz | 2437 to 2447 | missed |
+| ss_1v32_85c | tank.q, ss_1v08_85c trim | 56.5 (54.5, 58.7) | 40 to 120 | met |
+| ss_1v32_85c | tank_trim.f0_mhz, trimmed there | 2441.89 MHz (vtune 0.620 V, code 18) | 2437 to 2447 | met |
+| ss_1v32_85c | tank_trim.q, trimmed there | 43.63 (42.0, 45.4) | 40 to 120 | met |
+| ff_wcs_1v20_27c | startup.ibias_ratio | 1.000 (reference 23.8 uA, 0.92 of the typical design 25.8 uA) | 0.99 to 1.01 | met |
+| ss_bcs_1v20_27c | startup.ibias_ratio | no value: the reference, 28.6 uA, is 1.110 times the typical corner's design current, outside the bench's 0.9 to 1.1; the ramps and the enable wake-up read the same 28.645 uA | 0.99 to 1.01 | missed (void) |
+| ss_1v32_85c | startup.ibias_ratio | no value: 28.3 uA is 1.156 times ss_1v08_85c's 24.5 uA; the three currents agree (28.333 uA) | 0.99 to 1.01 | missed (void) |
+| ff_wcs_1v20_27c | dac_source.fundamental_per_peak | 0.3939 (Ipk 91.7 uA, minimum 0.47%) | at least 0.39 | met |
+| ss_bcs_1v20_27c | dac_source.fundamental_per_peak | 0.3957 (Ipk 102.0 uA, minimum 0.57%) | at least 0.39 | met |
+| ss_1v32_85c | dac_source.fundamental_per_peak | 0.3904 (Ipk 111.3 uA, minimum 1.16%) | at least 0.39 | met, 0.1% margin |
+| ff_wcs_1v20_27c | powerdown.idd_ua | 0.69 uA | at most 20 uA | met |
+| ss_1v32_85c | powerdown.idd_ua | 0.36 uA | at most 20 uA | met |
+| ss_bcs_1v20_27c | comparator.decision_mv, nominal devices | 424.2 mV (424.2 positive, 424.9 negative; preamplifier 97.8 ps, L3 40.1 ps, switching 153.2 ps) | at least 250 mV | met |

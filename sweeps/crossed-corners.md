@@ -49,3 +49,25 @@ first cut's tank, so the tank rows read the trim's drift as well as the crossing
 | ff_wcs_1v20_27c | powerdown.idd_ua | 0.69 uA | at most 20 uA | met |
 | ss_1v32_85c | powerdown.idd_ua | 0.36 uA | at most 20 uA | met |
 | ss_bcs_1v20_27c | comparator.decision_mv, nominal devices | 424.2 mV (424.2 positive, 424.9 negative; preamplifier 97.8 ps, L3 40.1 ps, switching 153.2 ps) | at least 250 mV | met |
+| ss_bcs_1v20_27c | powerdown.idd_ua | 0.0093 uA | at most 20 uA | met |
+| ff_wcs_1v20_27c | clock_shaper (no project row) | ck1 delay 122.6 ps, ck3 78.8 ps, ck3 lead 43.8 ps, duty 48.9%, ck1 swing 698 mV, ck3 716 mV, 7.25 mA, 0.027 uA off, clk_seq 8 edges, 0 when stopped, 8 on restart | none | recorded |
+| ss_1v32_85c | clock_shaper (no project row) | ck1 delay 119.8 ps, ck3 76.9 ps, ck3 lead 42.9 ps, duty 49.3%, ck1 swing 806 mV, ck3 820 mV, 7.97 mA, 0.004 uA off, clk_seq 8 edges, 0 when stopped, 8 on restart | none | recorded |
+| ss_bcs_1v20_27c | clock_shaper | not run: stopped at the hand-back | none | not run |
+
+Not finished: `make crossed` was stopped at 08:00 UTC, 45 minutes in, while the clock shaper ran at ss_bcs_1v20_27c
+(each clock-shaper run takes about 15 minutes of a loaded core, 171 ns at 2 ps); so build/crossed.log holds no
+summary, and the figures above are read from the run folders under build/crossed/spec. The clock shaper at
+ss_1v32_85c and the comparator came from the same configurations run by hand on the second core
+(`signoff sim sweeps/crossed.toml clock_shaper --corner ss_1v32_85c`, 15 minutes; `signoff sim
+sweeps/crossed-core.toml comparator`, 3.5 minutes), same commit.
+
+## Findings
+
+- With the nearest locked corner's trim, the tank's centre misses at all three crossed corners (2271 to 2531
+  MHz), and at ss_bcs its Q reaches 121.5: the capacitors' corner moves f0 by about 3.5%, which a trim made on
+  the other passives cannot follow. A trim at the corner itself lands within 0.2 MHz and at Q 43.6 to 44.4, with
+  vtune 0.279 to 0.620 V and codes 13 to 19, all inside the ranges: the macro needs its trim per part (or per
+  passive corner), not per MOS corner.
+- The start-up ratio is void at ss_bcs and ss_1v32_85c only because the bench's design reference is the borrowed
+  corner's; the fast ramp, slow ramp and enable wake-up currents agree to five digits there.
+- The DAC pulse holds 0.39 with 0.1% to spare at ss_1v32_85c (0.3904).

@@ -64,7 +64,7 @@ sweeps/crossed-core.toml comparator`, 3.5 minutes), same commit.
 ## Findings
 
 - With the nearest locked corner's trim, the tank's centre misses at all three crossed corners (2271 to 2531
-  MHz), and at ss_bcs its Q reaches 121.5: the capacitors' corner moves f0 by about 3.5%, which a trim made on
+  MHz, 3 to 7% off), and at ss_bcs its Q reaches 121.5: the passives moving against the MOS shift f0 further than a trim made on
   the other passives cannot follow. A trim at the corner itself lands within 0.2 MHz and at Q 43.6 to 44.4, with
   vtune 0.279 to 0.620 V and codes 13 to 19, all inside the ranges: the macro needs its trim per part (or per
   passive corner), not per MOS corner.

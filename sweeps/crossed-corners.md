@@ -12,7 +12,7 @@ printing both into build/crossed.log and build/crossed-core.log. All figures are
 | ss_bcs_1v20_27c | ss | bcs | 1.2 V | 27 C | tt_1v20_27c (0): same supply and temperature |
 | ss_1v32_85c | ss | wcs | 1.32 V | 85 C | ss_1v08_85c (2): same process and temperature |
 
-ff_wcs and ss_bcs are the brief's sf and fs, MOS against passives; they are not the kit's mos_sf and mos_fs, which
+ff_wcs and ss_bcs cross the MOS against the passives (fast MOS with slow passives, and the reverse); they are not the kit's mos_sf and mos_fs, which
 skew NMOS against PMOS. The crossed pair is at 1.2 V and 27 C so that it shows the process crossing alone. The
 benches read trim/trim.spice (the committed trim, made on the first cut's tank) through corner_index. The
 tank_trim bench (scripts/trim_tank.py under signoff, the tank part of the trim only, Q target 44) trims the tank at
@@ -71,3 +71,12 @@ sweeps/crossed-core.toml comparator`, 3.5 minutes), same commit.
 - The start-up ratio is void at ss_bcs and ss_1v32_85c only because the bench's design reference is the borrowed
   corner's; the fast ramp, slow ramp and enable wake-up currents agree to five digits there.
 - The DAC pulse holds 0.39 with 0.1% to spare at ss_1v32_85c (0.3904).
+
+## Status
+
+The run above was made before the two-stage preamplifier, the new clock lead and the DAC switch's clock converter
+were merged (commit f88d580), so its comparator, clock shaper and DAC figures are of the earlier cells; the tank and
+start-up figures stand. What failed is listed, not mended: the centre with a trim borrowed from a locked corner
+(the trim at wake-up, later work in the specification, is what closes it), and the start-up bench's void ratio at
+two crossed corners, whose design reference exists only for the locked corners. Both stand in signoff/pending as
+crossed-corner items.

@@ -16,15 +16,16 @@ Sigma-Delta ADC for a SDR ISM-band Receiver in 130nm CMOS" (Beilleau, Aboushady,
    (cap_cmim, rppd bias)   |  [ tank ] MIM, varactors,   |
              vtune --------+  cross pair, Q trim <-------|--- q[5:0], en_q
                            |                             |
-                           +--> [ comparator ] preamp, L1 L2 L3 -- dp,dn --> [ dac_switch ] steering pair
-                                   ^ ck1, ck3                                  -> tp, tn
- clk_sin --[ clock_shaper ]-- ck1, ck3, clk_seq (fs/8)                          dout, dclk
- dac_sin --[ dac_source ] sine-driven sink, limited at Ipk ------- isrc ------->|
+                           +--> [ core: preamp, L1 L2 L3 -- dp,dn --> dac_switch ] --> tp, tn
+                                         ^ ck1, ck3                ^ isrc           --> dout, dclk
+ clk_sin --[ clock_shaper ]-- ck1, ck3, clk_seq (fs/8)             |
+ dac_sin --[ dac_source ] sine-driven sink, limited at Ipk -------+
  en -------[ bias ] constant-gm reference, start-up, bias_ok, vcm, ib_*
  en, bias_ok, clk_seq --[ sequencer ] --> en_gm, en_q, valid, stop
 ```
 
-Ports, conventions and bias currents are in doc/architecture.md.
+Ports, conventions, bias currents and the changes from the plan are in the architecture document (doc folder),
+and each design failure met, with its cause and fix, in the design notes.
 
 ## Results
 

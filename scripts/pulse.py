@@ -6,15 +6,13 @@ import sys
 
 import numpy
 
+from loop_post import MeasureError as PulseError, column, crossings, read_wrdata as read_columns
+
 SAMPLE_RATE = 3.256e9
 CENTRE = 2.442e9
 PERIOD = 1.0 / SAMPLE_RATE
 POINTS = 4096
 RECORD_PERIODS = 16
-
-
-class PulseError(Exception):
-    pass
 
 
 def read_wrdata(path):
@@ -126,43 +124,6 @@ def measure(times, currents, sines=None, period=PERIOD, centre=CENTRE):
         figures["minimum_after_sine_ps"] = (start - crossing) * 1e12
     return figures
 
-
-
-def read_columns(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise PulseError(f"cannot read {path}: {error.strerror}")
-    if not header or not rows:
-        raise PulseError(f"{path} holds no data")
-    if any(len(row) != len(header) for row in rows):
-        raise PulseError(f"{path} has rows of another width than its header")
-    try:
-        table = numpy.array(rows, dtype=float)
-    except ValueError:
-        raise PulseError(f"{path} holds a value that is not a number")
-    if not numpy.all(numpy.isfinite(table)):
-        raise PulseError(f"{path} holds a value that is not finite")
-    if numpy.any(numpy.diff(table[:, 0]) <= 0):
-        raise PulseError(f"{path}: time does not increase")
-    return {name.lower(): table[:, index] for index, name in enumerate(header)}
-
-
-def column(columns, name):
-    if name not in columns:
-        raise PulseError(f"no column {name}")
-    return columns[name]
-
-
-def crossings(time, wave, level, rising=True):
-    """Times where the wave crosses level upward (or downward), by linear interpolation."""
-    above = wave > level
-    index = numpy.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def switching_windows(time, gates, start, period=PERIOD):

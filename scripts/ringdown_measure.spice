@@ -1,6 +1,6 @@
 .control
 save v(tp) v(tn)
-tran 2p 31n 0 2p
+tran 5p 31n 0 5p
 let tank = v(tp) - v(tn)
 meas tran kick_max max tank from=1n to=6n
 meas tran kick_min min tank from=1n to=6n

@@ -20,7 +20,7 @@ dac_source in the loop's conditions: steering pair on l3, tank on the inductor, 
 .param data_swing={corner_index == 0 ? 0.52 : corner_index <= 2 ? 0.46 : 0.61}
 .param edge=50p
 * dac_sin phase that puts the sink's minimum at l3's switching instant
-.param sine_phase={corner_index == 0 ? -25 : corner_index == 1 ? -22 : corner_index == 2 ? -17 : corner_index == 3 ? -22 : -23}
+.param sine_phase={corner_index == 0 ? -83.6 : corner_index == 1 ? -80.6 : corner_index == 2 ? -75.6 : corner_index == 3 ? -80.6 : -81.6}
 
 vsupply vdd 0 {vdd}
 
@@ -32,11 +32,11 @@ ren en_source en 1k
 vsine sine_source 0 sin(0 {sine_amplitude} {f_clock} 0 0 {sine_phase})
 rsine sine_source dac_sin 50
 
-* ck1 rises at k period; ck3 40 ps earlier; each side through 50 ohm
+* ck1 rises at k period; ck3 10 ps later, as the clock shaper gives; each side through 50 ohm
 vck1p ck1p_source 0 pulse({clock_low} {clock_high} {period - edge/2} {edge} {edge} {period/2 - edge} {period})
 vck1n ck1n_source 0 pulse({clock_high} {clock_low} {period - edge/2} {edge} {edge} {period/2 - edge} {period})
-vck3p ck3p_source 0 pulse({clock_low} {clock_high} {period - edge/2 - 40p} {edge} {edge} {period/2 - edge} {period})
-vck3n ck3n_source 0 pulse({clock_high} {clock_low} {period - edge/2 - 40p} {edge} {edge} {period/2 - edge} {period})
+vck3p ck3p_source 0 pulse({clock_low} {clock_high} {period - edge/2 + 10p} {edge} {edge} {period/2 - edge} {period})
+vck3n ck3n_source 0 pulse({clock_high} {clock_low} {period - edge/2 + 10p} {edge} {edge} {period/2 - edge} {period})
 rck1p ck1p_source ck1p 50
 rck1n ck1n_source ck1n 50
 rck3p ck3p_source ck3p 50
@@ -76,7 +76,8 @@ xwire_dn dn 0 cparasitic c=20f
 
 xdut vdd 0 en dac_sin ib_dac ib_ipk isrc dac_source
 xwire_isrc isrc 0 cparasitic c=10f
-xswitch vdd 0 en ib_sw dp dn ck1p ck1n isrc tp tn dout dclk dac_switch
+* dout's flop on ck1's falling edge, as in the core
+xswitch vdd 0 en ib_sw dp dn ck1n ck1p isrc tp tn dout dclk dac_switch
 cdout dout 0 20f
 cdclk dclk 0 20f
 

@@ -25,11 +25,11 @@ SETTLE = 40e-9
 WINDOW = 24
 FIGURES = ["vtune_trim", "q_code", "dac_phase", "gm_measured", "ipk_measured"]
 GATES = ("v(xcore.dp)", "v(xcore.dn)")
-Q_TARGETS = (44.0, 50.0)
+Q_TARGETS = (50.0, 44.0)
 
 
 def q_target(environment=os.environ):
-    """Loaded Q that the trim aims at: 44 unless the run sets q_target (signoff sim ... trim --at q_target=50)."""
+    """Loaded Q that the trim aims at: 50 unless the run sets q_target (signoff sim ... trim --at q_target=44)."""
     text = environment.get("SIGNOFF_Q_TARGET", "").strip()
     if not text:
         return Q_TARGETS[0]

@@ -17,7 +17,7 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tec
 
 TARGET_MHZ = 2442.0
 TOLERANCE_MHZ = 1.0
-TARGET_Q = 44.0
+TARGET_Q = 50.0
 Q_LIMITS = (40.0, 120.0)
 CODES = 64
 

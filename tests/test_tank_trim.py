@@ -28,11 +28,16 @@ class CodeSearch(unittest.TestCase):
         q = lambda code: 1.0 / (0.025 - 0.001 * (code - 10))
         self.assertEqual(trim_tank.next_code(10, q(10), q(9), q(11), target=50), 15)
 
-    def test_default_target_is_44(self):
+    def test_default_target_is_50(self):
+        # from Q 40 to Q 50: 1/40 - 1/50 = 0.005, five codes of 0.001
+        q = lambda code: 1.0 / (0.025 - 0.001 * (code - 10))
+        self.assertEqual(trim_tank.TARGET_Q, 50.0)
+        self.assertEqual(trim_tank.next_code(10, q(10), q(9), q(11)), 15)
+
+    def test_target_44_from_the_same_start(self):
         # from Q 40 to Q 44: 1/40 - 1/44 = 0.00227, two codes of 0.001
         q = lambda code: 1.0 / (0.025 - 0.001 * (code - 10))
-        self.assertEqual(trim_tank.TARGET_Q, 44.0)
-        self.assertEqual(trim_tank.next_code(10, q(10), q(9), q(11)), 12)
+        self.assertEqual(trim_tank.next_code(10, q(10), q(9), q(11), target=44), 12)
 
     def test_targets_44_and_50_differ_by_their_conductance(self):
         # 1/44 - 1/50 = 0.00273: three codes of 0.001 apart from the same start
@@ -60,8 +65,8 @@ class CodeSearch(unittest.TestCase):
         self.assertEqual(trim_tank.nearest_code(20, 47.0, 44.0, 51.0, target=50), 21)
         self.assertEqual(trim_tank.nearest_code(20, 47.0, 51.0, 44.0, target=50), 19)
         self.assertEqual(trim_tank.nearest_code(20, 49.0, 44.0, 52.0, target=50), 20)
-        self.assertEqual(trim_tank.nearest_code(20, 47.0, 44.0, 51.0), 19)
-        self.assertEqual(trim_tank.nearest_code(20, 43.0, 46.0, 41.0), 20)
+        self.assertEqual(trim_tank.nearest_code(20, 47.0, 44.0, 51.0, target=44), 19)
+        self.assertEqual(trim_tank.nearest_code(20, 43.0, 46.0, 41.0, target=44), 20)
 
     def test_negative_q_is_never_nearest(self):
         # code 20 has an oscillating neighbour, so the code below it is taken
@@ -70,12 +75,12 @@ class CodeSearch(unittest.TestCase):
 
     def test_code_below_must_keep_40(self):
         # code 20 reads 44 but the code below it 39: the row would not hold a code either side
-        self.assertEqual(trim_tank.nearest_code(20, 44.0, 39.0, 49.0), 21)
-        self.assertEqual(trim_tank.nearest_code(20, 44.0, 41.0, 49.0), 20)
+        self.assertEqual(trim_tank.nearest_code(20, 44.0, 39.0, 49.0, target=44), 21)
+        self.assertEqual(trim_tank.nearest_code(20, 44.0, 41.0, 49.0, target=44), 20)
 
     def test_code_above_must_keep_120(self):
         self.assertEqual(trim_tank.nearest_code(20, 100.0, 80.0, 130.0, target=110), 19)
-        self.assertEqual(trim_tank.nearest_code(20, 44.0, 42.0, -300.0), 19)
+        self.assertEqual(trim_tank.nearest_code(20, 44.0, 42.0, -300.0, target=44), 19)
 
     def test_no_code_inside_falls_back_to_nearest(self):
         self.assertEqual(trim_tank.nearest_code(20, 38.0, 36.0, 39.0), 21)

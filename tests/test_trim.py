@@ -78,9 +78,9 @@ class Logs(unittest.TestCase):
 
 
 class QTarget(unittest.TestCase):
-    def test_default_is_44(self):
-        self.assertEqual(trim.q_target({}), 44.0)
-        self.assertEqual(trim.q_target({"SIGNOFF_Q_TARGET": " "}), 44.0)
+    def test_default_is_50(self):
+        self.assertEqual(trim.q_target({}), 50.0)
+        self.assertEqual(trim.q_target({"SIGNOFF_Q_TARGET": " "}), 50.0)
 
     def test_either_target_is_taken(self):
         self.assertEqual(trim.q_target({"SIGNOFF_Q_TARGET": "50"}), 50.0)

@@ -91,6 +91,7 @@ the switch drains load a tank of their own.
 
 | block | plan | built | reason |
 |---|---|---|---|
+| tank | trim Q to about 44 | Q 50 | whole-loop runs at Q 44 and 50 read row 3 within one record's scatter (21.4 to 21.7 dB) while the pulse is near 0.37; at 44, mismatch puts 11 of 40 samples at tt_1v20_27c under Q 40 |
 | tank | 6-bit trim of about 8 uA a step | 300 uA base and 10 uA a step | ib_q follows the reference's corner spread (0.66 to 1.54 of typical), and 8 uA steps could not reach Q 50 at ss_1v08_m20c while ff_1v32_85c needed a code near zero |
 | tank | MOS varactors | PMOS in accumulation, gate on the tank node, source, drain and body on vtune | trimmed vtune lands between 0.30 and 0.46 V |
 | gm | AC coupling by cap_cmim | 0.5 pF a side, 4.8 kohm rppd bias resistors | vcm charges both capacitors at wake-up |

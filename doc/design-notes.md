@@ -523,3 +523,12 @@ ss_1v08_m20c, where the 40 samples read 262 to 353 mV).
 `signoff sim signoff/core.toml comparator -j 2`: comparator_decision 261.7 to 353.2 mV over 40 samples at
 ss_1v08_m20c (sample 12 lowest; limit 250), loop_delay 0.773 (ss_1v08_m20c), 0.786 (ff_1v32_85c), 0.788 (ff_1v32_m20c), 0.808
 (tt_1v20_27c) and 0.814 T (ss_1v08_85c), 44.7 s of CPU a sample (29.8 CPU-minutes for the 40), measured with the machine's other jobs running.
+
+## Q target
+
+The trim aimed at Q 44, where the behavioural loop reads row 3 1 to 2 dB higher than at 50. The whole loop was
+run at both targets once the comparator, DAC and tank had been merged (trim at every corner at both targets,
+commit 3839367): at Q 44, 21.41 dB at ff_1v32_85c and 21.69 dB at ff_1v32_m20c; at Q 50, 21.71 dB at tt_1v20_27c.
+With the pulse near 0.37 the two targets do not differ by more than a record's scatter, and at Q 44 mismatch
+leaves 11 of 40 samples at tt_1v20_27c under 40 (35.8 to 54.6). The trim now aims at Q 50; `signoff sim
+signoff/kresa.toml trim --at q_target=44` still trims to 44.

@@ -1,0 +1,37 @@
+# Row 3: the replica at -6 dBFS
+
+Row 3 asks the 806 MHz replica 25 dB above the mean of bins 61 to 67 outside the tone, at every corner, on
+transistors, with a -6 dBFS tone at 2.450 GHz. All figures are schematic, from the loop bench (`signoff sim
+signoff/kresa.toml loop`), read by scripts/loop_post.py; one record of 256 decisions each, whose replica figure
+scatters by about 0.6 dB between runs that differ only numerically (design notes, Loop bench).
+
+## 1. First transistor cut
+
+Clean-clone run of `.ci/run` at commit 9331127: 22.3 dB at tt_1v20_27c, 21.5 dB at ff_1v32_m20c, 25.2 dB at
+ff_1v32_85c, no record at the ss corners (dclk did not toggle at ss_1v08_m20c, dout crossed 5.6 ps from dclk at
+ss_1v08_85c). Bin 66 (the folded third harmonic) read -19.6 dBc at tt_1v20_27c. The pulse measured in the loop
+read 0.366 fundamental per peak (run at commit 2c160e2, same circuit). The behavioural loop with that measured
+pulse, Q 49 and 0.81 to 0.87 T reads 22.1 to 22.4 dB: the pulse accounts for the whole gap to the plan's 30 dB.
+
+## 2. DAC source and switch in the loop's conditions
+
+The dac_source bench made to drive and load the pulse as the loop does, and the cells changed by what it showed
+(the inverter load and dump divider, two fingers for the pass and dump devices, the clock converter); the dac_sin
+phase at tt_1v20_27c trimmed again with the switch drains on the inductor (202.5 degrees). Loop at tt_1v20_27c
+(cells of commit ab4c0bf merged at 5e66b3b's loop bench, run build/try/loop_tt2): 22.96 dB, pulse 0.368, history
+3.5%, switched current 2.4%, no late switching; -10 dBFS 32.98 dB.
+
+## 3. Two-stage preamplifier, loop delay 0.80 T, tank trimmed to Q 44 and to Q 50
+
+Comparator of commit 2d12e34 (loop delay 0.77 to 0.81 T from the comparator bench's sine mode), the tank's
+matched tail, the trim rerun at every corner at Q 44 and Q 50 (commit 3839367, runs build/loop44 and
+build/loop50). At Q 44: 21.41 dB at ff_1v32_85c and 21.69 dB at ff_1v32_m20c (pulse 0.371 and 0.364, history 4.8
+and 8.1%); at tt_1v20_27c and both ss corners no record, because dout now crossed within 20 ps of dclk (the
+decision reaches dac_switch's retiming flop 40 to 50 ps later than before); -10 dBFS at tt_1v20_27c 27.91 dB with
+12 late switchings. At Q 50, tt_1v20_27c: 21.71 dB (pulse 0.363, history 7.3%, 3 late switchings). Q 44 and Q 50
+do not differ by more than a record's scatter while the pulse stays near 0.37.
+
+## 4. dout's flop on ck1's falling edge
+
+dac_switch's clock pins take ck1 crossed in the core, so the retiming flop samples half a period later. Figures
+of this run are in the README's table of results (run E).

@@ -63,12 +63,18 @@ been made yet.
 ## Commands
 
 The project needs the sign-off command `signoff`, installed on the chip machine, besides ngspice 45,
-xschem, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
+xschem, Icarus Verilog, Tcl with tcllib and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last
+line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 signoff/pending, each row with its reason.
 
 | command | what it does |
 |---|---|
 | `make loop` | the whole loop on transistors at typical (`CORNER=` another), with its spectrum plot in build/loop/ |
-| `make check` | builds everything, runs the measurement tests and the sequencer bench, then `signoff run` on each configuration in signoff/, and prints signoff/pending (`.ci/run` calls it) |
-| `make trim` | the per-corner trim search, which writes trim/trim.spice |
+| `make check` | builds everything, runs the measurement tests (Python and Tcl) and the sequencer bench, then `signoff run` on each configuration in signoff/, and prints signoff/pending (`.ci/run` calls it) |
+| `make trim` | the per-corner trim search (Q 50), which writes trim/trim.spice |
+| `make estimate` | after `make check`, the behavioural loop with each corner's measured tank Q, loop delay and loop pulse, beside the transistor figure of row 3 |
+| `make crossed` | each block's shortest bench at the crossed corners (outside CI); results in build/crossed.log, recorded in sweeps/crossed-corners.md |
+
+signoff/kresa.toml (kind models) holds the specification's rows on the schematic and the project's own rows;
+signoff/core.toml (kind analog) holds row 1 and the loop delay on the core, which is not drawn yet, so its
+schematic holds them.

@@ -532,3 +532,17 @@ commit 3839367): at Q 44, 21.41 dB at ff_1v32_85c and 21.69 dB at ff_1v32_m20c; 
 With the pulse near 0.37 the two targets do not differ by more than a record's scatter, and at Q 44 mismatch
 leaves 11 of 40 samples at tt_1v20_27c under 40 (35.8 to 54.6). The trim now aims at Q 50; `signoff sim
 signoff/kresa.toml trim --at q_target=44` still trims to 44.
+
+## dout's retiming after the comparator's change
+
+With L3 opening after ck1's falling edge, the gates switch 195 to 250 ps after L1's edge, 40 to 50 ps later
+than before, and the decision reached dac_switch's retiming flop as the flop sampled on the next rising edge of
+ck1: in the loop at Q 44 (commit 3839367, run build/loop44) dout crossed 19 ps from a dclk rising edge at
+tt_1v20_27c and 1.3 to 1.5 ps at the ss corners, so the record could not be read. The core now crosses ck1 into
+dac_switch's clock pins, and the flop samples half a period later. Run build/loopE (same cells, Q 44 trim): dout
+changes 112 to 127 ps from dclk's rising edges at tt_1v20_27c and the ff corners. At the ss corners dout's
+crossings still spread over 180 ps after dclk's edge (57 to 237 ps at ss_1v08_m20c, 95 to 260 ps at
+ss_1v08_85c), against a window of 184 ps between 0.2 T either side: the TSPC flop's output rises one stage later
+than it falls (95 ps apart at ss_1v08_m20c), and near-metastable decisions, which L3 passes on while it is
+transparent, arrive late at the flop. This is not fixed; a flop with equal rise and fall delay, and an L3 that
+is transparent only briefly, are the next steps.

@@ -33,5 +33,15 @@ do not differ by more than a record's scatter while the pulse stays near 0.37.
 
 ## 4. dout's flop on ck1's falling edge
 
-dac_switch's clock pins take ck1 crossed in the core, so the retiming flop samples half a period later. Figures
-of this run are in the README's table of results (run E).
+dac_switch's clock pins take ck1 crossed in the core, so the retiming flop samples half a period later (run
+build/loopE: the cells as committed in 703e40b, with the Q 44 trim of 3839367): 22.13 dB at tt_1v20_27c (bin 66 -20.1 dBc, pulse 0.363,
+history 7.0%), 21.57 dB at ff_1v32_m20c (0.364, 8.1%), 19.63 dB at ff_1v32_85c (0.371, 4.4%); -10 dBFS at
+tt_1v20_27c 31.70 dB. At the ss corners dout's crossings still came within 57 ps of a dclk edge, so no record.
+The clean-clone run of `.ci/run` at the Q 50 trim (run E) is in the README's table of results.
+
+## Where it stands
+
+Best figure 25.2 dB at ff_1v32_85c in the first cut, 22 to 23 dB at tt_1v20_27c in every attempt. The row follows
+the pulse's fundamental in the loop (0.36 to 0.37 against the plan's 0.407), which the DAC's own attempts
+(doc/attempts/dac_pulse_loop.md) have not raised: the isrc node's swing and capacitance, and L3's output moving on
+the pulse's top, are what hold it.

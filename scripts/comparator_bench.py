@@ -35,7 +35,7 @@ PREAMP_GUESS = 50e-12
 # run lengths: the short set for sign-off, the full set to check it against
 LENGTHS = {
     "short": {"start": 118, "settle": 3, "lead": 1, "trail": 1, "coarse_span": 26e-3, "coarse": 10,
-              "fine_span": 3e-3, "fine": 13, "sine": 10, "step": 2e-12, "max_step": 100e-12, "trtol": 14},
+              "fine_span": 6e-3, "fine": 20, "sine": 10, "step": 2e-12, "max_step": 100e-12, "trtol": 14},
     "full": {"start": 118, "settle": 8, "lead": 2, "trail": 2, "coarse_span": 28e-3, "coarse": 24,
              "fine_span": 2.5e-3, "fine": 24, "sine": 12, "step": 2e-12, "max_step": 2e-12, "trtol": 7},
 }

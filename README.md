@@ -29,36 +29,47 @@ and each design failure met, with its cause and fix, in the design notes.
 
 ## Results
 
-Figures on transistors come from the schematics (xschem leaves, SPICE above them, junction areas from
-the kit's model defaults and estimated wire loads); nothing is drawn or extracted yet. Run A is
-`signoff run signoff/kresa.toml` at commit 6fcbe3c; run B is `signoff sim signoff/kresa.toml loop`
-at every corner at commit a82902f; run D is the clean-clone rehearsal of `.ci/run` at commit 9623475. Figures are worst over the corners run
-unless a range is given. Open rows, with their reasons, are listed in signoff/pending.
+Figures on transistors come from the schematics (xschem leaves, SPICE above them, junction areas from the kit's
+model defaults and estimated wire loads); nothing is drawn or extracted yet. Run E is a clean-clone run of
+`.ci/run` at commit d7f4d80 (30.5 minutes on 8 cores, 166.7 CPU-minutes); it ended SIGNOFF FAIL on one item of
+signoff/core.toml (row 1's schematic in sample 12), which commit a0872e6 lists in signoff/pending, and run F is
+`signoff run signoff/core.toml` on a clean clone at a0872e6, which reads the same figures and ends SIGNOFF OPEN.
+signoff/kresa.toml ended SIGNOFF OPEN in run E. Open rows, with their reasons, are listed in signoff/pending.
 
 | row | limit | figure | source, run | status |
 |---|---|---|---|---|
-| comparator_decision | at least 250 mV, 40 samples at ss_1v08_m20c | 342.5 to 417.5 mV over 38 samples; 2 samples stop at an operating point | schematic, run D | open |
-| tank_centre | 2437 to 2447 MHz | 2441.2 to 2442.3 MHz | schematic, run A | met |
-| tank_q | 40 to 120 | 48.6 to 50.4 | schematic, run A | met |
-| tank_ringdown | at least 0 dB, 40 samples at ff_1v32_m20c | 16.2 to 34.3 dB | schematic, run A | met |
-| replica (-6 dBFS) | at least 25 dB | 22.3 (tt), 21.5 (ff_1v32_m20c), 25.2 (ff_1v32_85c); no value at the ss corners | schematic, run B | open |
-| function_typical (-10 dBFS, tt) | at least 25 dB | 36.3 dB | schematic, run B | met |
-| wakeup | at most 150 ns | 86.3 (tt), 79.0 and 75.7 (ff); no value at the ss corners | schematic, run B | open |
-| startup | 0.99 to 1.01 | 1.000 at every corner | schematic, run A | met |
-| active_power | at most 36 mW | 17.6 mW | schematic, run B | met |
-| powerdown_current | at most 20 uA | 5.8 uA at ff_1v32_85c | schematic, run A | met |
+| comparator_decision (row 1) | at least 250 mV, 40 samples at ss_1v08_m20c, extracted | 213.4 to 351.3 mV; sample 12 alone under 250 | schematic, run F | open: not drawn; one sample missed |
+| loop_delay (project) | 0.76 to 0.84 T | 0.771 (ss_1v08_m20c) to 0.811 T (ss_1v08_85c) | schematic, run F | met on the schematic; core not drawn |
+| tank_centre | 2437 to 2447 MHz | 2441.6 to 2442.3 MHz | schematic, run E | met |
+| tank_q | 40 to 120 | 49.4 to 50.9 (trim at Q 50) | schematic, run E | met |
+| tank_ringdown | at least 0 dB, 40 samples at ff_1v32_m20c | 20.3 to 34.7 dB | schematic, run E | met |
+| tank_q_mismatch (project) | 40 to 120, 40 samples at tt_1v20_27c | 39.2 to 64.5 | schematic, run E | open |
+| replica (row 3, -6 dBFS) | at least 25 dB | 21.1 (tt), 21.1 (ff_1v32_m20c), 21.9 (ff_1v32_85c), 25.2 (ss_1v08_m20c, at an applied level 1.3 dB low); no record at ss_1v08_85c | schematic, run E | open |
+| bins 66, 67 at -6 dBFS | printed | -18.8 and -26.5 dBc (tt), -18.6 and -27.7 (ff_1v32_m20c), -19.5 and -27.8 (ff_1v32_85c) | schematic, run E | |
+| behavioural estimate, row 3 | | 22.1 to 22.4 dB at tt with the pulse measured in the loop (Q 49, 0.81 to 0.87 T); `make estimate` runs it per corner | behavioural loop | |
+| function_typical (-10 dBFS, tt) | at least 25 dB | 31.2 dB | schematic, run E | met |
+| wakeup | at most 150 ns | 89.1 (tt), 80.9 and 74.2 (ff); void at ss_1v08_m20c (transconductor tail 10% short of its design), no record at ss_1v08_85c | schematic, run E | open |
+| startup | 0.99 to 1.01 | 1.000 at every corner | schematic, run E | met |
+| active_power | at most 36 mW | 16.5 mW | schematic, run E | met |
+| powerdown_current | at most 20 uA | 6.1 uA at ff_1v32_85c | schematic, run E | met |
 | model_sndr, model_agreement | 32 dB, 1.5 dB | model not built | | open |
-| sequencer rows | 0 failures, 0 unknown, routed, slack | bench around the model and flow not built; `make seqbench` passes 24 checks | Icarus | open |
-| dac_pulse (project) | at least 0.39 | 0.391 to 0.400 | schematic, run A | met |
-| applied_level (project) | at most 0.5 dB | 0.05 to 0.85 dB; no value at the ss corners | schematic, run B | open |
-| applied_level_typical (project) | at most 0.5 dB | 0.22 dB | schematic, run B | met |
-| dac_switched (project) | at most 5% | 2.97 to 4.54%; no value at the ss corners | schematic, run B | open |
-| clock_quiet (project) | 0 edges | 0 where measured; no value at the ss corners | schematic, run B | open |
+| sequencer rows | 0 failures, 0 unknown, routed, slack | bench around the model and flow not built; `make seqbench` passes 24 checks | Icarus, run E | open |
+| dac_pulse (project, dac_source bench) | at least 0.40 | 0.351 to 0.362 | schematic, run E | open |
+| dac_history (project, dac_source bench) | -1 to 1% | 2.6 to 7.0% | schematic, run E | open |
+| dac_dout_margin (project) | at least 61 ps | 85.0 to 126.7 ps | schematic, run E | met |
+| dac_pulse_loop (project) | at least 0.40 | 0.363 to 0.371 (0.349 at ss_1v08_m20c) | schematic, run E | open |
+| dac_history_loop (project) | at most 1% | 4.8 to 8.8% | schematic, run E | open |
+| dac_late_switches (project) | 0 | 4 (tt), 0 and 1 (ff), 26 (ss_1v08_m20c) | schematic, run E | open |
+| applied_level (project) | at most 0.5 dB | 0.07 to 0.31 dB (tt, ff); 1.26 dB at ss_1v08_m20c | schematic, run E | open |
+| applied_level_typical (project) | at most 0.5 dB | 0.20 dB | schematic, run E | met |
+| dac_switched (project) | at most 5% | 1.6 to 2.9% (tt, ff); 10.7% at ss_1v08_m20c | schematic, run E | open |
+| clock_quiet (project) | 0 edges | 0 where the record is read | schematic, run E | open at ss_1v08_85c |
+| feedback_sign (project) | at least 0.9 | 0.969 to 0.9996; the planted reversed-DAC fault is caught | schematic, run E | met |
 
-The spectrum of the typical run at -10 dBFS (run B, 256 decisions, Hann) is doc/plots/spectrum_tt_m10dbfs.png.
-Each loop run takes 13 to 14 minutes of one core for 235 ns; run A took 28.5 minutes and run D 23.3 minutes on 8 cores. Run D also read function_typical 36.3 dB, power-down 5.9 uA and ring-down 16.2 dB at worst.
-Noise is not in these figures: ngspice's devices are silent in transient, and no `.noise` estimate has
-been made yet.
+The spectrum of the first cut's typical run at -10 dBFS (256 decisions, Hann) is doc/plots/spectrum_tt_m10dbfs.png.
+Each loop run takes 12 to 20 CPU-minutes for 235 ns (loop_minutes, with every core busy); the comparator's 40
+samples and five corners took 49 CPU-minutes in run F. Noise is not in these figures: ngspice's devices are
+silent in transient, and no `.noise` estimate has been made yet.
 
 ## Commands
 

@@ -403,7 +403,7 @@ def pulse_clock_lines():
     return "\n".join(lines)
 
 
-def deck_text(header, netlist, comparator, clocks="shaper", lengths=None):
+def deck_text(header, netlist, clocks="shaper", lengths=None):
     if clocks not in ("shaper", "pulse"):
         raise BenchError("unknown clock source %s" % clocks)
     lengths = lengths or LENGTHS["short"]
@@ -411,7 +411,6 @@ def deck_text(header, netlist, comparator, clocks="shaper", lengths=None):
     return f"""comparator decision bench
 .include {header}
 .include {netlist}
-.include {comparator}
 .param start={lengths["start"] * PERIOD:.6g}
 .options trtol={lengths["trtol"]}
 vsupply vdd 0 {{vdd}}
@@ -522,7 +521,6 @@ def main():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not (workdir and header and netlist):
         raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    comparator = os.path.abspath("spice/core.spice")
     os.makedirs(workdir, exist_ok=True)
 
     # COMPARATOR_CLOCKS=pulse replaces the clock shaper by full-swing pulse clocks, for design work;
@@ -532,7 +530,7 @@ def main():
     if choice not in LENGTHS:
         raise BenchError("unknown run lengths %s" % choice)
     lengths = LENGTHS[choice]
-    deck = deck_text(os.path.abspath(header), os.path.abspath(netlist), comparator, clocks, lengths)
+    deck = deck_text(os.path.abspath(header), os.path.abspath(netlist), clocks, lengths)
     text, cpu = run_ngspice(workdir, deck)
     shift = clock_shift(text)
     drift = shift - clock_shift(text, "fine")

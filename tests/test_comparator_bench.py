@@ -281,7 +281,7 @@ class Shift(unittest.TestCase):
 
 class Deck(unittest.TestCase):
     def setUp(self):
-        self.deck = bench.deck_text("header.spice", "cells.spice", "comparator.spice")
+        self.deck = bench.deck_text("header.spice", "cells.spice")
 
     def test_gates_are_the_comparator_outputs(self):
         self.assertIn("let vg = v(xcore.dp)-v(xcore.dn)", self.deck)
@@ -324,7 +324,7 @@ class Deck(unittest.TestCase):
 
 class PulseDeck(unittest.TestCase):
     def setUp(self):
-        self.deck = bench.deck_text("header.spice", "cells.spice", "comparator.spice", "pulse")
+        self.deck = bench.deck_text("header.spice", "cells.spice", "pulse")
 
     def test_full_swing_clocks_replace_the_shaper(self):
         self.assertNotIn("clock_shaper", self.deck)
@@ -334,7 +334,7 @@ class PulseDeck(unittest.TestCase):
 
     def test_unknown_clock_source_fails(self):
         with self.assertRaises(bench.BenchError):
-            bench.deck_text("header.spice", "cells.spice", "comparator.spice", "sine")
+            bench.deck_text("header.spice", "cells.spice", "sine")
 
 
 class Files(unittest.TestCase):

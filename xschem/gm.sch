@@ -61,7 +61,25 @@ C {lab_pin.sym} 720 -30 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 720 -60 0 1 {name=l28 lab=vss}
 T {16 times the diode, 400 ua} 740 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -60 0 0 {name=Mdiode l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -90 0 1 {name=l29 lab=ib_gm}
+C {lab_pin.sym} 420 -90 0 1 {name=l29 lab=ref_drain}
 C {lab_pin.sym} 380 -60 0 0 {name=l30 lab=ib_gm}
 C {lab_pin.sym} 420 -30 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 420 -60 0 1 {name=l32 lab=vss}
+T {reference stack, one sixteenth of the tail's} 0 140 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 240 0 0 {name=Mrin l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 210 0 1 {name=l33 lab=ib_gm}
+C {lab_pin.sym} 80 240 0 0 {name=l34 lab=vcm}
+C {lab_pin.sym} 120 270 0 1 {name=l35 lab=ref_source}
+C {lab_pin.sym} 120 240 0 1 {name=l36 lab=vss}
+T {an eighth of one input device} 140 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 120 380 0 0 {name=Rrep w=0.5e-6 l=6.16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 120 350 0 0 {name=l37 lab=ref_source}
+C {lab_pin.sym} 120 410 0 0 {name=l38 lab=ref_tail}
+T {eight times the degeneration} 140 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 240 0 0 {name=Mrsw l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 210 0 1 {name=l39 lab=ref_tail}
+C {lab_pin.sym} 380 240 0 0 {name=l40 lab=vdd}
+C {lab_pin.sym} 420 270 0 1 {name=l41 lab=ref_drain}
+C {lab_pin.sym} 420 240 0 1 {name=l42 lab=vss}
+T {switch at vdd, as Mswitch when enabled} 440 200 0 0 0.2 0.2 {}
+T {the diode's drain sits where the tail's does, so the mirror holds 16 to within 5% at 1.08 V and -20 C (10% low with a plain diode)} 0 470 0 0 0.2 0.2 {}

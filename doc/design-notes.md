@@ -546,3 +546,16 @@ ss_1v08_85c), against a window of 184 ps between 0.2 T either side: the TSPC flo
 than it falls (95 ps apart at ss_1v08_m20c), and near-metastable decisions, which L3 passes on while it is
 transparent, arrive late at the flop. This is not fixed; a flop with equal rise and fall delay, and an L3 that
 is transparent only briefly, are the next steps.
+
+## Transconductor tail at ss_1v08_m20c
+
+The wake-up figure was void at ss_1v08_m20c because the transconductor's tail settled at 245 uA, 10% under
+16 times the 17.1 uA reference that its mirror receives (run of the loop bench at that corner, commit 46a984d).
+An operating-point deck of bias, gm and the inductor read a mirror ratio of 14.36 there, 15.36 at tt_1v20_27c
+and 15.98 at ff_1v32_85c. The tail device sits at 0.23 V of drain voltage under the input stack while the diode
+sat at its own gate voltage, 0.45 V. A copy of the tail device with its drain held at 0.45 V read 15.99, so the
+loss is the drain voltage alone; 63 mV more common-mode voltage or 2 um devices gained only 2.5%. The diode now
+sits under a one-sixteenth replica of the stack (an eighth of one input device on vcm, eight times the
+degeneration, a switch at vdd), so its drain follows the tail's: the ratio reads 16.33 to 16.81 at the five
+corners, and the loop bench at ss_1v08_m20c gives a wake-up of 119.9 ns with the transconductor settled at
+67.9 ns (schematic, run /work/runs/loop_ssm20_gmref at the old trim).

@@ -5,9 +5,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt_1v20_27c
 
-.PHONY: all netlist sequencer check unit seqbench signoff trim loop estimate clean
+.PHONY: all netlist layout sequencer check unit seqbench signoff trim loop estimate clean
 
-all: netlist sequencer
+all: netlist layout sequencer
 
 netlist: $(NETLISTS)
 
@@ -15,6 +15,19 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@
+
+# drawn cells: one Magic Tcl script each, GDS under build/layout (rppd markers added after Magic)
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl scripts/gds_rppd.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@grep "DRC magic" build/layout/$*.log || true
+	$(PYTHON_EXE) scripts/gds_rppd.py $@
 
 sequencer: build/sequencer/sequencer.vvp
 

@@ -4,10 +4,23 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt_1v20_27c
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all netlist sequencer check unit seqbench signoff trim loop estimate clean
 
-all: netlist sequencer
+.PHONY: all netlist layout sequencer check unit seqbench signoff trim loop estimate clean
+
+all: netlist sequencer layout
+
+# each drawn cell from its Magic script; Magic leaves EXTBlock off its rppd, added after
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl scripts/gds_extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
+	@test -s $@
+	$(PYTHON_EXE) scripts/gds_extblock.py $@
 
 netlist: $(NETLISTS)
 

@@ -1,0 +1,518 @@
+# dac_switch: DAC steering pair, dp/dn-to-CMOS converter, AC-coupled clock converter,
+# TSPC retiming flop and the dout/dclk output gates, drawn for IHP SG13G2.
+#
+# One tier, 0.005 um grid:
+#   vss rail (Metal1 + Metal2 over a substrate tap) at the bottom,
+#   NMOS row (gates contacted on top, sources on Metal1 straight down to vss),
+#   channel of Metal3 tracks, one net a track (N drops on Metal2, P drops on Metal4),
+#   three rppd bars above the tracks,
+#   PMOS row (gates contacted below, sources on Metal1 straight up to vdd) in one n-well,
+#   vdd rail (Metal1 + Metal2 over an n-well tap) at the top.
+# The MIM capacitors sit on Metal5/TopMetal1 over the clock converter.
+# Steering pair XM29/XM30 at the east end, mirrored about its isrc drop, in a substrate
+# guard ring; converter pair XM7/XM8 and tail XM9 in a substrate guard ring, mirror XM5/XM6
+# in an n-well guard ring; both pairs mirrored about their centre lines.
+# Sizes: each device's total w, l and ng sit on its own line below (w is the total, the
+# drawn finger is w/ng), as in xschem/dac_switch.sch.
+
+# Magic's cells go to build/layout/dac_switch/ (cleared first), the GDS to build/layout/
+file delete -force build/layout/dac_switch
+file mkdir build/layout/dac_switch
+cd build/layout/dac_switch
+drc off
+load dac_switch -force
+select top cell
+snap internal
+box 0 0 0 0
+
+# ---------------------------------------------------------------- grid and painting
+proc g {v} {return [format %.3f [expr {round($v * 200.0) / 200.0}]]}
+proc R {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
+    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+# square cut of a via between metal n and n+1 at (x, y), 0.2 um drawn
+proc cut {n x y} {
+    R via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+# stack of cuts from metal lo to metal hi with 0.22 x 0.66 landing pads between
+proc stack {lo hi x y} {
+    for {set n $lo} {$n < $hi} {incr n} {
+        cut $n $x $y
+        if {$n == 1} {
+            R m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+        } else {
+            R m$n [expr {$x - 0.11}] [expr {$y - 0.33}] [expr {$x + 0.11}] [expr {$y + 0.33}]
+        }
+        R m[expr {$n + 1}] [expr {$x - 0.11}] [expr {$y - 0.33}] [expr {$x + 0.11}] [expr {$y + 0.33}]
+    }
+}
+
+# ---------------------------------------------------------------- vertical plan (um)
+set YN    1.60                  ;# NMOS diffusion bottom
+set Y0    4.95                  ;# first track
+set TP    0.51                  ;# track pitch (one finger pitch, see the steering pair)
+set NTRK  18                    ;# tracks
+set YTOP_TRK [expr {$Y0 + $TP * ($NTRK - 1)}]
+set YRES  [expr {$YTOP_TRK + 0.90}]   ;# lowest rppd bar centre
+set RPITCH 1.20
+set YP    [expr {$YRES + 2 * $RPITCH + 4.0}]  ;# PMOS diffusion top
+set YVDD0 [expr {$YP + 0.50}]
+set YVDD1 [expr {$YP + 1.50}]
+set XW    0.0                   ;# west edge
+set trkw  0.22                  ;# track and drop width
+
+proc tracky {net} {
+    global trk Y0 TP ytrk
+    if {[info exists ytrk($net)]} {return $ytrk($net)}
+    if {![info exists trk($net)]} {error "no track for $net"}
+    return [expr {$Y0 + $TP * $trk($net)}]
+}
+proc drop {net x} {
+    global span
+    lappend span($net) $x
+}
+set supplies {vdd vss}
+
+# ---------------------------------------------------------------- tracks (hand assigned)
+array set trk {
+    en 0  ib_sw 1  enable_n 2  dp 3  dn 4  sample 5
+    ckp 6  data 6
+    ckn 7  mirror_p 7  flop_a 7  sample_mid 7  out_mid 7
+    clock_gate_n 8  amp_p 8  flop_x 8  sample_two 8  clock_mid 8
+    clock_gate_p 9  tail_p 9  flop_y 9  sample_three 9
+    clock_coupled 10  data_b 10  flop_b 10  sample_late 10
+    clock_supply 11  data_n 11  flop_c 11  dout 11
+    flop_q 12  dclk 12
+    flop_b_out 13  flop_out 14
+    clock_bias 15  clock_b 16  clock_n 17
+}
+# the steering pair's drains leave east on tracks 1.71 um apart, the same as the distance
+# between the two drain strips, so that tp and tn see the same length of metal
+set ytrk(tp)   [expr {$Y0 + $TP * 6}]
+set ytrk(isrc) [expr {$ytrk(tp) + 0.855}]
+set ytrk(tn)   [expr {$ytrk(tp) + 1.71}]
+
+# ---------------------------------------------------------------- devices
+# mos TYPE NAME W L NG EVEN ODD GATE TAP
+#   EVEN/ODD: nets of the even (0, 2, ..) and odd source/drain strips counted from the west;
+#   TAP: where the gate leaves for its track: S over a supply strip, W or E beside the device.
+set xN 22.2
+set xP 22.2
+set devices {}
+proc mos {type name w l ng even odd gate tap {gap 0.8}} {
+    global xN xP YN YP devices
+    set wf [expr {double($w) / $ng}]
+    set pitch [expr {$l + 0.38}]
+    set diffw [expr {$ng * $pitch + 0.30}]
+    if {$tap eq "W"} {set gap [expr {$gap + 0.6}]}
+    if {$type eq "n"} {set x0 [expr {$xN + $gap}]} else {set x0 [expr {$xP + $gap}]}
+    set xc [expr {$x0 + $diffw / 2.0}]
+    set cell [expr {$type eq "n" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
+    box 0 0 0 0
+    if {$type eq "n"} {
+        magic::gencell $cell $name w [g $wf] l $l nf $ng guard 0 topc 1 botc 0 \
+            conn_gates [expr {$ng > 1}] viasrc 0 viadrn 0 viagate 0
+        select cell $name
+        set bb [select bbox]
+        set cx [expr {([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
+        set cy [expr {[lindex $bb 1] + 0.18}]
+        move e [g [expr {$xc - $cx}]]um
+        move n [g [expr {$YN - $cy}]]um
+    } else {
+        magic::gencell $cell $name w [g $wf] l $l nf $ng guard 0 topc 0 botc 1 \
+            conn_gates [expr {$ng > 1}] viasrc 0 viadrn 0 viagate 0
+        select cell $name
+        set bb [select bbox]
+        set cx [expr {([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
+        set cy [expr {[lindex $bb 3] - 0.31}]
+        move e [g [expr {$xc - $cx}]]um
+        move n [g [expr {$YP - $cy}]]um
+    }
+    select clear
+    wire_mos $type $xc $wf $pitch $ng $even $odd $gate $tap
+    set xr [expr {$x0 + $diffw}]
+    if {$tap eq "E"} {set xr [expr {$xr + 0.6}]}
+    if {$type eq "n"} {set xN $xr} else {set xP $xr}
+    lappend devices $name
+}
+
+proc wire_mos {type xc wf pitch ng even odd gate tap} {
+    global YN YP supplies
+    if {$type eq "n"} {
+        set ymid [expr {$YN + $wf / 2.0}]
+        set ygate [expr {$YN + $wf + 0.22}]
+    } else {
+        set ymid [expr {$wf >= 0.5 ? $YP - $wf / 2.0 : $YP - 0.05}]
+        set ygate [expr {$YP - $wf - 0.22}]
+    }
+    set xs {}
+    for {set i 0} {$i <= $ng} {incr i} {
+        set x [expr {$xc + ($i - $ng / 2.0) * $pitch}]
+        lappend xs $x
+        set net [expr {$i % 2 ? $odd : $even}]
+        if {$net in $supplies} {
+            if {$type eq "n"} {
+                R m1 [expr {$x - 0.13}] 0.5 [expr {$x + 0.13}] [expr {$YN + 0.15}]
+            } else {
+                R m1 [expr {$x - 0.13}] [expr {$YP - 0.15}] [expr {$x + 0.13}] [expr {$YP + 1.0}]
+            }
+        } else {
+            if {$type eq "p" && $wf < 0.5} {
+                # a narrow strip gets enough Metal1 for its via (M1.d)
+                R m1 [expr {$x - 0.13}] [expr {$YP - 0.23}] [expr {$x + 0.13}] [expr {$YP + 0.15}]
+            }
+            dropto $type $net $x $ymid
+        }
+    }
+    # gate tap
+    set gx0 [expr {$xc - ($ng - 1) / 2.0 * $pitch}]
+    set gx1 [expr {$xc + ($ng - 1) / 2.0 * $pitch}]
+    switch $tap {
+        W {set tx [expr {[lindex $xs 0] - 0.51}]}
+        E {set tx [expr {[lindex $xs end] + 0.51}]}
+        S {
+            # the supply strip nearest the centre
+            set best ""
+            for {set i 0} {$i <= $ng} {incr i} {
+                set net [expr {$i % 2 ? $odd : $even}]
+                if {$net in $supplies} {
+                    set d [expr {abs($i - $ng / 2.0)}]
+                    if {$best eq "" || $d < $bd} {set best $i; set bd $d}
+                }
+            }
+            set tx [lindex $xs $best]
+        }
+    }
+    set a [expr {min($gx0 - 0.08, $tx - 0.15)}]
+    set b [expr {max($gx1 + 0.08, $tx + 0.15)}]
+    R m1 $a [expr {$ygate - 0.105}] $b [expr {$ygate + 0.105}]
+    dropto $type $gate $tx $ygate
+}
+
+# a drop from (x, y) on the device to the net's track: Metal2 up from an NMOS,
+# Metal4 down from a PMOS, with the cut onto the Metal3 track
+proc dropto {type net x y} {
+    global trkw
+    set yt [tracky $net]
+    set h [expr {$trkw / 2.0}]
+    if {$type eq "n"} {
+        cut 1 $x $y
+        R m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+        R m2 [expr {$x - $h}] [expr {$y - 0.15}] [expr {$x + $h}] [expr {$yt + 0.15}]
+        cut 2 $x $yt
+    } else {
+        stack 1 3 $x $y
+        cut 3 $x $y
+        R m4 [expr {$x - $h}] [expr {$y + 0.15}] [expr {$x + $h}] [expr {$yt - 0.15}]
+        cut 3 $x $yt
+    }
+    drop $net $x
+}
+
+proc sync {} {
+    global xN xP
+    set m [expr {max($xN, $xP)}]
+    set xN $m; set xP $m
+}
+proc skip {d} {
+    global xN xP
+    set xN [expr {$xN + $d}]; set xP [expr {$xP + $d}]
+}
+
+# clock converter: M72/M70 bias diode and its switch, M68/M69 push-pull, M74 header,
+# M36/M37 self-biased inverter, M38/M39 buffer to sample
+mos p XM72 0.5  0.13 1 vdd clock_bias en S
+mos p XM70 4    0.13 2 vdd clock_bias clock_bias S
+mos p XM68 4    0.13 2 vdd clock_b clock_gate_p S
+mos p XM74 8    0.13 4 vdd clock_supply enable_n S
+mos p XM36 4    0.13 2 clock_supply clock_n clock_coupled E
+mos p XM38 4    0.13 2 vdd sample clock_n S
+mos n XM71 16   0.3  8 vss clock_bias ib_sw S
+mos n XM69 2    0.13 1 vss clock_b clock_gate_n S
+mos n XM73 0.5  0.13 1 vss clock_b enable_n S
+mos n XM37 2    0.13 1 vss clock_n clock_coupled S
+mos n XM75 0.5  0.13 1 vss clock_n enable_n S
+mos n XM39 2    0.13 1 vss sample clock_n S
+sync
+# enable inverter and the ib_sw mirror
+mos p XM1  1    0.13 1 vdd enable_n en S
+mos n XM2  0.5  0.13 1 vss enable_n en S
+mos n XM4  1    0.13 1 vss ib_sw enable_n S
+mos n XM3  2    0.3  1 vss ib_sw ib_sw S
+mos n XM40 2    0.3  1 vss mirror_p ib_sw S
+sync
+# converter: XM40 keeps the mirror on, XM9 tail (20 units), XM7/XM8 pair mirrored about
+# their centre line in a substrate ring; XM5/XM6 mirror likewise in an n-well ring
+skip 0.4
+set ringA0 $xN
+skip 0.9
+mos n XM9  40   0.3  20 vss tail_p ib_sw S
+mos n XM7  4    0.13 2 tail_p mirror_p dn W
+set xmid [expr {$xN + 0.4}]
+mos n XM8  4    0.13 2 tail_p amp_p dp E
+# the mirror centred over the pair
+set xP [expr {$xmid - 0.4 - 3.36 - 1.5}]
+set ringC0 $xP
+set xP [expr {$ringC0 + 0.7}]
+mos p XM5  12   0.13 6 vdd mirror_p mirror_p S
+mos p XM6  12   0.13 6 vdd amp_p mirror_p S
+set ringC1 [expr {$xP + 0.7}]
+set xP $ringC1
+sync
+skip 0.3
+set ringA1 $xN
+skip 0.4
+# level restorer and buffers to data
+mos p XM20 1    0.13 1 vdd amp_p en S
+mos p XM23 2    0.13 1 vdd data_b amp_p S
+mos p XM32 2    0.13 1 vdd data_n data_b S
+mos p XM34 6    0.13 3 vdd data data_n S
+mos n XM24 1    0.13 1 vss data_b amp_p S
+mos n XM33 1    0.13 1 vss data_n data_b S
+mos n XM35 3    0.13 2 vss data data_n S
+sync
+# TSPC retiming flop and its output buffer
+mos p XM42 2    0.13 1 vdd flop_a data S
+mos p XM43 2    0.13 1 flop_a flop_x sample E
+mos p XM45 2    0.13 1 vdd flop_y sample S
+mos p XM48 2    0.13 1 vdd flop_q flop_y S
+mos p XM51 0.3  0.13 1 vdd flop_q en S
+mos p XM76 2    0.13 1 vdd flop_b_out flop_q S
+mos p XM78 4    0.13 2 vdd flop_out flop_b_out S
+mos n XM44 1    0.13 1 vss flop_x data S
+mos n XM47 2    0.13 1 vss flop_b sample S
+mos n XM46 2    0.13 1 flop_b flop_y flop_x E
+mos n XM50 2    0.13 1 vss flop_c flop_y S
+mos n XM49 2    0.13 1 flop_c flop_q sample E
+mos n XM77 1    0.13 1 vss flop_b_out flop_q S
+mos n XM79 2    0.13 1 vss flop_out flop_b_out S
+sync
+# four inverters that copy the flop's delay for dclk
+mos p XM60 2    0.13 1 vdd sample_mid sample S
+mos p XM62 2    0.13 1 vdd sample_two sample_mid S
+mos p XM64 2    0.13 1 vdd sample_three sample_two S
+mos p XM66 4    0.13 2 vdd sample_late sample_three S
+mos n XM61 1    0.13 1 vss sample_mid sample S
+mos n XM63 1    0.13 1 vss sample_two sample_mid S
+mos n XM65 1    0.13 1 vss sample_three sample_two S
+mos n XM67 2    0.13 1 vss sample_late sample_three S
+sync
+# matched output gates, low in power-down
+mos p XM52 12   0.13 6 vdd out_mid enable_n S
+mos p XM53 12   0.13 6 out_mid dout flop_out E
+mos p XM56 12   0.13 6 vdd clock_mid enable_n S
+mos p XM57 12   0.13 6 clock_mid dclk sample_late E
+mos n XM54 2    0.13 1 vss dout flop_out S
+mos n XM55 2    0.13 1 vss dout enable_n S
+mos n XM58 2    0.13 1 vss dclk sample_late S
+mos n XM59 2    0.13 1 vss dclk enable_n S
+sync
+# steering pair: tp | dp | isrc  isrc | dn | tn, mirrored about the isrc gap, in its own ring
+skip 0.4
+set ringB0 $xN
+skip 0.9
+mos n XM29 2    0.13 1 tp isrc dp W
+mos n XM30 2    0.13 1 isrc tn dn E 0.39
+skip 0.6
+set ringB1 $xN
+skip 1.2
+set W [g $xN]
+
+# ---------------------------------------------------------------- rails, wells, rings
+R m1  0 0 $W 1.0
+R m2  0 0 $W 1.0
+R psd 0 0.25 $W 0.75
+R psc 0.3 0.35 [expr {$W - 0.3}] 0.65
+R via1 0.3 0.4 [expr {$W - 0.3}] 0.6
+R m1  0 $YVDD0 $W $YVDD1
+R m2  0 $YVDD0 $W $YVDD1
+R nwell 0 [expr {$YP - 3.13}] $W $YVDD1
+R nsd 0.3 [expr {$YP + 0.75}] [expr {$W - 0.3}] [expr {$YP + 1.25}]
+R nsc 0.4 [expr {$YP + 0.85}] [expr {$W - 0.4}] [expr {$YP + 1.15}]
+R via1 0.3 [expr {$YVDD0 + 0.4}] [expr {$W - 0.3}] [expr {$YVDD1 - 0.4}]
+
+# substrate ring: the vss rail's tap closes it at the bottom
+proc ringN {x0 x1} {
+    foreach {a b c d} [list $x0 0.25 [expr {$x0 + 0.3}] 4.45 \
+                            [expr {$x1 - 0.3}] 0.25 $x1 4.45 \
+                            $x0 4.15 $x1 4.45] {
+        R psd $a $b $c $d
+        R m1  $a $b $c $d
+    }
+    R psc [expr {$x0 + 0.07}] 0.9 [expr {$x0 + 0.23}] 4.38
+    R psc [expr {$x1 - 0.23}] 0.9 [expr {$x1 - 0.07}] 4.38
+    R psc [expr {$x0 + 0.5}] 4.22 [expr {$x1 - 0.5}] 4.38
+}
+# n-well ring: the vdd rail's tap closes it at the top
+proc ringP {x0 x1} {
+    global YP
+    set yb [expr {$YP - 2.82}]
+    set yt [expr {$YP + 1.25}]
+    foreach {a b c d} [list $x0 $yb [expr {$x0 + 0.3}] $yt \
+                            [expr {$x1 - 0.3}] $yb $x1 $yt \
+                            $x0 $yb $x1 [expr {$yb + 0.3}]] {
+        R nsd $a $b $c $d
+        R m1  $a $b $c $d
+    }
+    R nsc [expr {$x0 + 0.07}] [expr {$yb + 0.07}] [expr {$x0 + 0.23}] [expr {$YP + 0.6}]
+    R nsc [expr {$x1 - 0.23}] [expr {$yb + 0.07}] [expr {$x1 - 0.07}] [expr {$YP + 0.6}]
+    R nsc [expr {$x0 + 0.5}] [expr {$yb + 0.07}] [expr {$x1 - 0.5}] [expr {$yb + 0.23}]
+}
+ringN $ringA0 $ringA1
+ringP $ringC0 $ringC1
+ringN $ringB0 $ringB1
+
+# ---------------------------------------------------------------- rppd bars above the tracks
+# bar 0 (CntB.h1); west heads in the clock converter, east heads on the top three tracks
+set resistors {
+    R1 0 20.1 clock_gate_n clock_b
+    R2 1 20.7 clock_gate_p clock_bias
+    R3 2 21.3 clock_coupled clock_n
+}
+foreach {name row xw netw nete} $resistors {
+    box 0 0 0 0
+    magic::gencell sg13g2::rppd X$name w 0.5 l 38 bar 0 guard 0   ;# 20 kohm, w 0.5 l 38
+    select cell X$name
+    rotate 90
+    set bb [select bbox]
+    set yr [expr {$YRES + $row * $RPITCH}]
+    move e [g [expr {$xw - 0.15 - [lindex $bb 0]}]]um
+    move n [g [expr {$yr - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]]um
+    set bb [select bbox]
+    select clear
+    set xe [expr {[lindex $bb 2] - 0.15}]
+    foreach {x net} [list $xw $netw $xe $nete] {
+        set yt [tracky $net]
+        R m2 [expr {$x - 0.11}] [expr {$yt - 0.15}] [expr {$x + 0.11}] [expr {$yr + 0.15}]
+        cut 2 $x $yt
+        drop $net $x
+    }
+}
+
+# ---------------------------------------------------------------- MIM capacitors, west of the devices
+# bottom plates on Metal5, top plates on TopMetal1 (metal6) through TopVia1 to Metal5 islands
+proc cap {name w cx cy} {
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w $w l $w
+    select cell $name
+    set bb [select bbox]
+    move e [g [expr {$cx - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]]um
+    move n [g [expr {$cy - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]]um
+    select clear
+}
+# plate (Metal5) to the track: Via4 at (x, y), Metal4 to the track, Via3
+proc plate_to {net x y} {
+    set yt [tracky $net]
+    cut 4 $x $y
+    R m5 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    R m4 [expr {$x - 0.11}] [expr {min($y, $yt) - 0.33}] [expr {$x + 0.11}] [expr {max($y, $yt) + 0.33}]
+    cut 3 $x $yt
+    drop $net $x
+}
+# TopMetal1 island: TopVia1 onto a Metal5 pad at (x, y)
+proc island {x y} {
+    R via5 [expr {$x - 0.32}] [expr {$y - 0.32}] [expr {$x + 0.32}] [expr {$y + 0.32}]
+    R m5 [expr {$x - 0.42}] [expr {$y - 0.42}] [expr {$x + 0.42}] [expr {$y + 0.42}]
+    R m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+}
+set cxw 5.5
+set cxe 15.5
+cap XC1 6.5 $cxw 9.9     ;# 63 fF, ckn to clock_gate_n
+cap XC2 6.5 $cxw 18.0    ;# 63 fF, ckn to clock_gate_p
+cap XC3 6.5 $cxe 18.0    ;# 63 fF, clock_b to clock_coupled
+cap XC4 2.3 $cxe 8.5     ;# balances ckp, ckp to vss
+# top plates: XC1 and XC2 share one TopMetal1 plate (ckn), led west to ckn's island;
+# XC3 (clock_b) and XC4 (ckp) led east to islands beside the clock converter
+set xi 21.0
+R m6 [expr {$cxw - 3.05}] [expr {9.9 - 3.05}] [expr {$cxw + 3.05}] [expr {18.0 + 3.05}]
+set yk [tracky ckn]
+R m6 0.0 [expr {$yk - 0.82}] [expr {$cxw - 2.0}] [expr {$yk + 0.82}]
+island 0.85 $yk
+plate_to ckn 0.85 $yk
+set yk [tracky clock_b]
+R m6 [expr {$cxe - 3.05}] [expr {$yk - 0.82}] [expr {$xi + 0.9}] [expr {18.0 + 3.05}]
+island $xi $yk
+plate_to clock_b $xi $yk
+set yk [tracky ckp]
+R m6 [expr {$cxe - 1.0}] [expr {$yk - 0.82}] [expr {$xi + 0.9}] [expr {$yk + 0.82}]
+island $xi $yk
+plate_to ckp $xi $yk
+# bottom plates: a Metal5 tab out of each plate carries the Via4 (MIM.i)
+proc tab {x0 x1 y} {R m5 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]}
+tab [expr {$cxw + 3.85}] 10.5 [tracky clock_gate_n]
+plate_to clock_gate_n 10.35 [tracky clock_gate_n]
+tab [expr {$cxw + 3.85}] 11.05 14.5
+plate_to clock_gate_p 10.9 14.5
+tab [expr {$cxe + 3.85}] 20.15 14.5
+plate_to clock_coupled 19.95 14.5
+# XC4's bottom plate to the vss rail
+tab [expr {$cxe - 1.75}] 12.9 8.5
+set x 13.05
+cut 4 $x 8.5
+R m4 [expr {$x - 0.11}] 0.35 [expr {$x + 0.11}] 8.65
+stack 2 3 $x 0.5
+cut 3 $x 0.5
+
+# ---------------------------------------------------------------- tracks and pins
+set west {en ib_sw dp dn ckp ckn}
+set east {isrc tp tn dout dclk}
+set wide {isrc tp tn}
+foreach net [lsort [array names span]] {
+    set xs [lsort -real $span($net)]
+    set a [expr {[lindex $xs 0] - 0.2}]
+    set b [expr {[lindex $xs end] + 0.2}]
+    if {$net in $west} {set a 0}
+    if {$net in $east} {set b $W}
+    set hw [expr {$net in $wide ? 0.2 : 0.11}]
+    set y [tracky $net]
+    R m3 $a [expr {$y - $hw}] $b [expr {$y + $hw}]
+    set used($net) [list $a $b $y]
+}
+# check that nets sharing a track do not overlap
+foreach n1 [array names used] {
+    foreach n2 [array names used] {
+        if {$n1 >= $n2} continue
+        lassign $used($n1) a1 b1 y1
+        lassign $used($n2) a2 b2 y2
+        if {abs($y1 - $y2) < 0.45 && $a1 < $b2 + 0.3 && $a2 < $b1 + 0.3} {
+            error "nets $n1 and $n2 overlap on one track"
+        }
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    R $layer $x1 $y1 $x2 $y2
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+pin vdd m2 0 $YVDD0 1.0 $YVDD1
+pin vss m2 0 0 1.0 1.0
+foreach net {en ib_sw dp dn ckp ckn isrc tp tn dout dclk} {
+    set y [tracky $net]
+    if {$net in $west} {set x1 0; set x2 0.4} else {set x1 [expr {$W - 0.4}]; set x2 $W}
+    set hw [expr {$net in $wide ? 0.2 : 0.11}]
+    if {$net eq "en"} {
+        pin en m3 $x1 [expr {$y - $hw}] $x2 [expr {$y + $hw}]
+        pin ib_sw m3 $x1 [expr {[tracky ib_sw] - 0.11}] $x2 [expr {[tracky ib_sw] + 0.11}]
+    } elseif {$net ne "ib_sw"} {
+        pin $net m3 $x1 [expr {$y - $hw}] $x2 [expr {$y + $hw}]
+    }
+}
+
+puts "dac_switch: [llength $devices] transistors, W $W um, H [g $YVDD1] um"
+select top cell
+save dac_switch
+gds write ../dac_switch.gds
+drc on
+drc catchup
+drc check
+drc catchup
+set why [drc listall why]
+foreach {rule boxes} $why {puts "DRC [llength $boxes] $rule  [lrange $boxes 0 2]"}
+quit -noprompt

@@ -54,7 +54,7 @@ proc stack {lo hi x y} {
 set YN    1.60                  ;# NMOS diffusion bottom
 set Y0    4.95                  ;# first track
 set TP    0.51                  ;# track pitch (one finger pitch, see the steering pair)
-set NTRK  18                    ;# tracks
+set NTRK  14                    ;# tracks
 set YTOP_TRK [expr {$Y0 + $TP * ($NTRK - 1)}]
 set YRES  [expr {$YTOP_TRK + 0.90}]   ;# lowest rppd bar centre
 set RPITCH 1.20
@@ -67,27 +67,31 @@ set trkw  0.22                  ;# track and drop width
 proc tracky {net} {
     global trk Y0 TP ytrk
     if {[info exists ytrk($net)]} {return $ytrk($net)}
+    if {[info exists ::env(DAC_SPANS)]} {return $Y0}
     if {![info exists trk($net)]} {error "no track for $net"}
     return [expr {$Y0 + $TP * $trk($net)}]
 }
-proc drop {net x} {
-    global span
+proc drop {net x {kind n}} {
+    global span kinds
     lappend span($net) $x
+    lappend kinds($net) $kind
 }
 set supplies {vdd vss}
 
 # ---------------------------------------------------------------- tracks (hand assigned)
 array set trk {
-    en 0  ib_sw 1  enable_n 2  dp 3  dn 4  sample 5
-    ckp 6  data 6
-    ckn 7  mirror_p 7  flop_a 7  sample_mid 7  out_mid 7
-    clock_gate_n 8  amp_p 8  flop_x 8  sample_two 8  clock_mid 8
-    clock_gate_p 9  tail_p 9  flop_y 9  sample_three 9
-    clock_coupled 10  data_b 10  flop_b 10  sample_late 10
-    clock_supply 11  data_n 11  flop_c 11  dout 11
-    flop_q 12  dclk 12
-    flop_b_out 13  flop_out 14
-    clock_bias 15  clock_b 16  clock_n 17
+    ib_sw 0  flop_x 0  flop_c 0  sample_mid 0  dout 0
+    ckp 1  sample 1  dclk 1
+    ckn 2  clock_gate_p 2  enable_n 2
+    clock_gate_n 3  data_b 3  flop_b 3  flop_b_out 3  sample_late 3
+    clock_coupled 4  data_n 4  flop_out 4
+    tail_p 5  sample_three 5
+    sample_two 6  flop_y 6
+    mirror_p 7
+    amp_p 8  flop_a 8
+    clock_supply 9  data 9  flop_q 9
+    en 10  out_mid 10  clock_mid 10
+    clock_bias 11  clock_b 12  clock_n 13
 }
 # the steering pair's drains leave east on tracks 1.71 um apart, the same as the distance
 # between the two drain strips, so that tp and tn see the same length of metal
@@ -148,11 +152,18 @@ proc wire_mos {type xc wf pitch ng even odd gate tap} {
         set ymid [expr {$wf >= 0.5 ? $YP - $wf / 2.0 : $YP - 0.05}]
         set ygate [expr {$YP - $wf - 0.22}]
     }
+    # EVEN may list every strip's net, west to east, with ODD given as -
+    if {$odd eq "-"} {
+        set nets $even
+    } else {
+        set nets {}
+        for {set i 0} {$i <= $ng} {incr i} {lappend nets [expr {$i % 2 ? $odd : $even}]}
+    }
     set xs {}
     for {set i 0} {$i <= $ng} {incr i} {
         set x [expr {$xc + ($i - $ng / 2.0) * $pitch}]
         lappend xs $x
-        set net [expr {$i % 2 ? $odd : $even}]
+        set net [lindex $nets $i]
         if {$net in $supplies} {
             if {$type eq "n"} {
                 R m1 [expr {$x - 0.13}] 0.5 [expr {$x + 0.13}] [expr {$YN + 0.15}]
@@ -177,7 +188,7 @@ proc wire_mos {type xc wf pitch ng even odd gate tap} {
             # the supply strip nearest the centre
             set best ""
             for {set i 0} {$i <= $ng} {incr i} {
-                set net [expr {$i % 2 ? $odd : $even}]
+                set net [lindex $nets $i]
                 if {$net in $supplies} {
                     set d [expr {abs($i - $ng / 2.0)}]
                     if {$best eq "" || $d < $bd} {set best $i; set bd $d}
@@ -189,7 +200,24 @@ proc wire_mos {type xc wf pitch ng even odd gate tap} {
     set a [expr {min($gx0 - 0.08, $tx - 0.15)}]
     set b [expr {max($gx1 + 0.08, $tx + 0.15)}]
     R m1 $a [expr {$ygate - 0.105}] $b [expr {$ygate + 0.105}]
-    dropto $type $gate $tx $ygate
+    if {$gate in {dp dn}} {
+        gate_m5 $gate $tx $ygate
+    } else {
+        dropto $type $gate $tx $ygate
+    }
+}
+
+# dp and dn run on Metal5 over the NMOS row, 2.4 um apart and clear of the track channel
+# (0.5 um apart they coupled 11 fF to each other): Metal2 down from
+# the gate tap to the net's line, then a stack of cuts up to Metal5
+set y5(dp) 1.60
+set y5(dn) 4.00
+proc gate_m5 {net x ygate} {
+    global y5 m5x
+    cut 1 $x $ygate
+    R m2 [expr {$x - 0.11}] [expr {$y5($net) - 0.33}] [expr {$x + 0.11}] [expr {$ygate + 0.15}]
+    stack 2 5 $x $y5($net)
+    lappend m5x($net) $x
 }
 
 # a drop from (x, y) on the device to the net's track: Metal2 up from an NMOS,
@@ -209,7 +237,7 @@ proc dropto {type net x y} {
         R m4 [expr {$x - $h}] [expr {$y + 0.15}] [expr {$x + $h}] [expr {$yt - 0.15}]
         cut 3 $x $yt
     }
-    drop $net $x
+    drop $net $x $type
 }
 
 proc sync {} {
@@ -222,6 +250,8 @@ proc skip {d} {
     set xN [expr {$xN + $d}]; set xP [expr {$xP + $d}]
 }
 
+# The PMOS and NMOS rows advance on their own; `sync` lines them up where a ring or the
+# steering pair needs it.
 # clock converter: M72/M70 bias diode and its switch, M68/M69 push-pull, M74 header,
 # M36/M37 self-biased inverter, M38/M39 buffer to sample
 mos p XM72 0.5  0.13 1 vdd clock_bias en S
@@ -236,44 +266,41 @@ mos n XM73 0.5  0.13 1 vss clock_b enable_n S
 mos n XM37 2    0.13 1 vss clock_n clock_coupled S
 mos n XM75 0.5  0.13 1 vss clock_n enable_n S
 mos n XM39 2    0.13 1 vss sample clock_n S
-sync
 # enable inverter and the ib_sw mirror
 mos p XM1  1    0.13 1 vdd enable_n en S
 mos n XM2  0.5  0.13 1 vss enable_n en S
 mos n XM4  1    0.13 1 vss ib_sw enable_n S
 mos n XM3  2    0.3  1 vss ib_sw ib_sw S
 mos n XM40 2    0.3  1 vss mirror_p ib_sw S
-sync
-# converter: XM40 keeps the mirror on, XM9 tail (20 units), XM7/XM8 pair mirrored about
-# their centre line in a substrate ring; XM5/XM6 mirror likewise in an n-well ring
+# converter: XM9 tail (20 units), XM7/XM8 pair mirrored about their centre line, in a
+# substrate ring; above it the mirror XM5/XM6 in an n-well ring
 skip 0.4
 set ringA0 $xN
-skip 0.9
+set xN [expr {$xN + 0.9}]
 mos n XM9  40   0.3  20 vss tail_p ib_sw S
 mos n XM7  4    0.13 2 tail_p mirror_p dn W
 set xmid [expr {$xN + 0.4}]
 mos n XM8  4    0.13 2 tail_p amp_p dp E
-# the mirror centred over the pair
-set xP [expr {$xmid - 0.4 - 3.36 - 1.5}]
-set ringC0 $xP
-set xP [expr {$ringC0 + 0.7}]
-mos p XM5  12   0.13 6 vdd mirror_p mirror_p S
-mos p XM6  12   0.13 6 vdd amp_p mirror_p S
-set ringC1 [expr {$xP + 0.7}]
-set xP $ringC1
-sync
-skip 0.3
+set xN [expr {$xN + 0.6}]
 set ringA1 $xN
-skip 0.4
-# level restorer and buffers to data
+set xN [expr {$xN + 0.4}]
+# XM5 (A, mirror_p) and XM6 (B, amp_p), w 12u ng 6 each, as one interdigitated row of 12
+# fingers sharing the vdd strips: drains A B B A A B, gates on mirror_p
+set m56w [expr {12 * 0.51 + 0.30}]
+set ringC0 [expr {max($xP + 8.3, $xmid - $m56w / 2.0 - 1.5)}]
+# level restorer and buffers to data, PMOS half, just west of the mirror's ring
+set xP [expr {$ringC0 - 8.3}]
 mos p XM20 1    0.13 1 vdd amp_p en S
 mos p XM23 2    0.13 1 vdd data_b amp_p S
 mos p XM32 2    0.13 1 vdd data_n data_b S
 mos p XM34 6    0.13 3 vdd data data_n S
+set xP [expr {$ringC0 + 0.7}]
+mos p XM5_XM6 24 0.13 12 {vdd mirror_p vdd amp_p vdd amp_p vdd mirror_p vdd mirror_p vdd amp_p vdd} - mirror_p S
+set ringC1 [expr {$xP + 0.7}]
+set xP $ringC1
 mos n XM24 1    0.13 1 vss data_b amp_p S
 mos n XM33 1    0.13 1 vss data_n data_b S
 mos n XM35 3    0.13 2 vss data data_n S
-sync
 # TSPC retiming flop and its output buffer
 mos p XM42 2    0.13 1 vdd flop_a data S
 mos p XM43 2    0.13 1 flop_a flop_x sample E
@@ -289,7 +316,6 @@ mos n XM50 2    0.13 1 vss flop_c flop_y S
 mos n XM49 2    0.13 1 flop_c flop_q sample E
 mos n XM77 1    0.13 1 vss flop_b_out flop_q S
 mos n XM79 2    0.13 1 vss flop_out flop_b_out S
-sync
 # four inverters that copy the flop's delay for dclk
 mos p XM60 2    0.13 1 vdd sample_mid sample S
 mos p XM62 2    0.13 1 vdd sample_two sample_mid S
@@ -299,7 +325,6 @@ mos n XM61 1    0.13 1 vss sample_mid sample S
 mos n XM63 1    0.13 1 vss sample_two sample_mid S
 mos n XM65 1    0.13 1 vss sample_three sample_two S
 mos n XM67 2    0.13 1 vss sample_late sample_three S
-sync
 # matched output gates, low in power-down
 mos p XM52 12   0.13 6 vdd out_mid enable_n S
 mos p XM53 12   0.13 6 out_mid dout flop_out E
@@ -309,6 +334,7 @@ mos n XM54 2    0.13 1 vss dout flop_out S
 mos n XM55 2    0.13 1 vss dout enable_n S
 mos n XM58 2    0.13 1 vss dclk sample_late S
 mos n XM59 2    0.13 1 vss dclk enable_n S
+puts "ROWS N $xN P $xP ringC $ringC0 $ringC1 ringA $ringA0 $ringA1"
 sync
 # steering pair: tp | dp | isrc  isrc | dn | tn, mirrored about the isrc gap, in its own ring
 skip 0.4
@@ -420,39 +446,42 @@ proc island {x y} {
 }
 set cxw 5.5
 set cxe 15.5
-cap XC1 6.5 $cxw 9.9     ;# 63 fF, ckn to clock_gate_n
-cap XC2 6.5 $cxw 18.0    ;# 63 fF, ckn to clock_gate_p
-cap XC3 6.5 $cxe 18.0    ;# 63 fF, clock_b to clock_coupled
-cap XC4 2.3 $cxe 8.5     ;# balances ckp, ckp to vss
+set cyl 8.45
+set cyu 16.45
+cap XC1 6.5 $cxw $cyl    ;# 63 fF, ckn to clock_gate_n
+cap XC2 6.5 $cxw $cyu    ;# 63 fF, ckn to clock_gate_p
+cap XC3 6.5 $cxe $cyu    ;# 63 fF, clock_b to clock_coupled
+cap XC4 2.3 $cxe $cyl    ;# balances ckp, ckp to vss
 # top plates: XC1 and XC2 share one TopMetal1 plate (ckn), led west to ckn's island;
 # XC3 (clock_b) and XC4 (ckp) led east to islands beside the clock converter
 set xi 21.0
-R m6 [expr {$cxw - 3.05}] [expr {9.9 - 3.05}] [expr {$cxw + 3.05}] [expr {18.0 + 3.05}]
+R m6 [expr {$cxw - 3.05}] [expr {$cyl - 3.05}] [expr {$cxw + 3.05}] [expr {$cyu + 3.05}]
 set yk [tracky ckn]
 R m6 0.0 [expr {$yk - 0.82}] [expr {$cxw - 2.0}] [expr {$yk + 0.82}]
 island 0.85 $yk
 plate_to ckn 0.85 $yk
 set yk [tracky clock_b]
-R m6 [expr {$cxe - 3.05}] [expr {$yk - 0.82}] [expr {$xi + 0.9}] [expr {18.0 + 3.05}]
+R m6 [expr {$cxe + 2.7}] [expr {$yk - 0.82}] [expr {$xi + 0.9}] [expr {$cyu + 3.05}]
 island $xi $yk
 plate_to clock_b $xi $yk
 set yk [tracky ckp]
-R m6 [expr {$cxe - 1.0}] [expr {$yk - 0.82}] [expr {$xi + 0.9}] [expr {$yk + 0.82}]
+R m6 [expr {$cxe - 0.95}] [expr {$yk - 0.82}] [expr {$cxe + 0.95}] [expr {$cyl + 0.95}]
+R m6 [expr {$cxe - 0.95}] [expr {$yk - 0.82}] [expr {$xi + 0.9}] [expr {$yk + 0.82}]
 island $xi $yk
 plate_to ckp $xi $yk
 # bottom plates: a Metal5 tab out of each plate carries the Via4 (MIM.i)
 proc tab {x0 x1 y} {R m5 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]}
 tab [expr {$cxw + 3.85}] 10.5 [tracky clock_gate_n]
 plate_to clock_gate_n 10.35 [tracky clock_gate_n]
-tab [expr {$cxw + 3.85}] 11.05 14.5
-plate_to clock_gate_p 10.9 14.5
-tab [expr {$cxe + 3.85}] 20.15 14.5
-plate_to clock_coupled 19.95 14.5
+tab [expr {$cxw + 3.85}] 11.05 [expr {$cyu - 3.45}]
+plate_to clock_gate_p 10.9 [expr {$cyu - 3.45}]
+tab [expr {$cxe + 3.85}] 20.15 [expr {$cyu - 3.45}]
+plate_to clock_coupled 19.95 [expr {$cyu - 3.45}]
 # XC4's bottom plate to the vss rail
-tab [expr {$cxe - 1.75}] 12.9 8.5
+tab [expr {$cxe - 1.75}] 12.9 $cyl
 set x 13.05
-cut 4 $x 8.5
-R m4 [expr {$x - 0.11}] 0.35 [expr {$x + 0.11}] 8.65
+cut 4 $x $cyl
+R m4 [expr {$x - 0.11}] 0.35 [expr {$x + 0.11}] [expr {$cyl + 0.15}]
 stack 2 3 $x 0.5
 cut 3 $x 0.5
 
@@ -471,6 +500,13 @@ foreach net [lsort [array names span]] {
     R m3 $a [expr {$y - $hw}] $b [expr {$y + $hw}]
     set used($net) [list $a $b $y]
 }
+if {[info exists ::env(DAC_SPANS)]} {
+    foreach net [lsort [array names span]] {
+        set xs [lsort -real $span($net)]
+        puts "SPAN $net [g [lindex $xs 0]] [g [lindex $xs end]] [llength [lsearch -all $kinds($net) p]] [llength [lsearch -all $kinds($net) n]]"
+    }
+    quit -noprompt
+}
 # check that nets sharing a track do not overlap
 foreach n1 [array names used] {
     foreach n2 [array names used] {
@@ -481,6 +517,15 @@ foreach n1 [array names used] {
             error "nets $n1 and $n2 overlap on one track"
         }
     }
+}
+
+# dp and dn: Metal5 lines from the west edge to the last gate, pins on a Metal3 stub
+foreach net {dp dn} xs {0.5 1.1} {
+    set y $y5($net)
+    set xe [lindex [lsort -real $m5x($net)] end]
+    R m5 0 [expr {$y - 0.15}] [expr {$xe + 0.15}] [expr {$y + 0.15}]
+    R m3 0 [expr {$y - 0.11}] [expr {$xs + 0.2}] [expr {$y + 0.11}]
+    stack 3 5 $xs $y
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -494,12 +539,14 @@ proc pin {name layer x1 y1 x2 y2} {
 pin vdd m2 0 $YVDD0 1.0 $YVDD1
 pin vss m2 0 0 1.0 1.0
 foreach net {en ib_sw dp dn ckp ckn isrc tp tn dout dclk} {
-    set y [tracky $net]
+    set y [expr {$net in {dp dn} ? $y5($net) : [tracky $net]}]
     if {$net in $west} {set x1 0; set x2 0.4} else {set x1 [expr {$W - 0.4}]; set x2 $W}
     set hw [expr {$net in $wide ? 0.2 : 0.11}]
     if {$net eq "en"} {
         pin en m3 $x1 [expr {$y - $hw}] $x2 [expr {$y + $hw}]
         pin ib_sw m3 $x1 [expr {[tracky ib_sw] - 0.11}] $x2 [expr {[tracky ib_sw] + 0.11}]
+    } elseif {$net in {dp dn}} {
+        pin $net m3 0 [expr {$y5($net) - 0.11}] 0.4 [expr {$y5($net) + 0.11}]
     } elseif {$net ne "ib_sw"} {
         pin $net m3 $x1 [expr {$y - $hw}] $x2 [expr {$y + $hw}]
     }

@@ -8,7 +8,7 @@
 #   three rppd bars above the tracks,
 #   PMOS row (gates contacted below, sources on Metal1 straight up to vdd) in one n-well,
 #   vdd rail (Metal1 + Metal2 over an n-well tap) at the top.
-# The MIM capacitors sit on Metal5/TopMetal1 over the clock converter.
+# The MIM capacitors sit on Metal5/TopMetal1 over the clock converter's rppd bars and PMOS.
 # Steering pair XM29/XM30 at the east end, mirrored about its isrc drop, in a substrate
 # guard ring; converter pair XM7/XM8 and tail XM9 in a substrate guard ring, mirror XM5/XM6
 # in an n-well guard ring; both pairs mirrored about their centre lines.
@@ -16,7 +16,7 @@
 # drawn finger is w/ng), as in xschem/dac_switch.sch.
 
 # Magic's cells go to build/layout/dac_switch/ (cleared first), the GDS to build/layout/
-file delete -force build/layout/dac_switch
+file delete -force build/layout/dac_switch build/layout/dac_switch.gds
 file mkdir build/layout/dac_switch
 cd build/layout/dac_switch
 drc off
@@ -80,16 +80,16 @@ set supplies {vdd vss}
 
 # ---------------------------------------------------------------- tracks (hand assigned)
 array set trk {
-    ib_sw 0  flop_x 0  flop_c 0  sample_mid 0  dout 0
-    ckp 1  sample 1  dclk 1
-    ckn 2  clock_gate_p 2  enable_n 2
-    clock_gate_n 3  data_b 3  flop_b 3  flop_b_out 3  sample_late 3
-    clock_coupled 4  data_n 4  flop_out 4
-    tail_p 5  sample_three 5
-    sample_two 6  flop_y 6
-    mirror_p 7
-    amp_p 8  flop_a 8
-    clock_supply 9  data 9  flop_q 9
+    ckn 0  sample 0  dout 0
+    ib_sw 1  data_n 1  flop_b 1  flop_b_out 1  dclk 1
+    ckp 2  enable_n 2
+    clock_coupled 3  tail_p 3  flop_x 3  flop_c 3  sample_late 3
+    clock_gate_p 4  data_b 4  flop_out 4
+    clock_gate_n 5  flop_y 5  sample_three 5
+    sample_mid 6
+    amp_p 7  sample_two 7
+    data 8
+    clock_supply 9  mirror_p 9  flop_a 9  flop_q 9
     en 10  out_mid 10  clock_mid 10
     clock_bias 11  clock_b 12  clock_n 13
 }
@@ -103,8 +103,9 @@ set ytrk(tn)   [expr {$ytrk(tp) + 1.71}]
 # mos TYPE NAME W L NG EVEN ODD GATE TAP
 #   EVEN/ODD: nets of the even (0, 2, ..) and odd source/drain strips counted from the west;
 #   TAP: where the gate leaves for its track: S over a supply strip, W or E beside the device.
-set xN 22.2
-set xP 22.2
+set xN 4.0
+set xP 4.0
+set m4cols {}
 set devices {}
 proc mos {type name w l ng even odd gate tap {gap 0.8}} {
     global xN xP YN YP devices
@@ -234,6 +235,7 @@ proc dropto {type net x y} {
     } else {
         stack 1 3 $x $y
         cut 3 $x $y
+        lappend ::m4cols $x
         R m4 [expr {$x - $h}] [expr {$y + 0.15}] [expr {$x + $h}] [expr {$yt - 0.15}]
         cut 3 $x $yt
     }
@@ -392,11 +394,11 @@ ringP $ringC0 $ringC1
 ringN $ringB0 $ringB1
 
 # ---------------------------------------------------------------- rppd bars above the tracks
-# bar 0 (CntB.h1); west heads in the clock converter, east heads on the top three tracks
+# bar 0 (CntB.h1); west heads at the west edge, east heads on the top three tracks
 set resistors {
-    R1 0 20.1 clock_gate_n clock_b
-    R2 1 20.7 clock_gate_p clock_bias
-    R3 2 21.3 clock_coupled clock_n
+    R1 0 0.6 clock_gate_n clock_b
+    R2 1 1.2 clock_gate_p clock_bias
+    R3 2 1.8 clock_coupled clock_n
 }
 foreach {name row xw netw nete} $resistors {
     box 0 0 0 0
@@ -418,8 +420,12 @@ foreach {name row xw netw nete} $resistors {
     }
 }
 
-# ---------------------------------------------------------------- MIM capacitors, west of the devices
-# bottom plates on Metal5, top plates on TopMetal1 (metal6) through TopVia1 to Metal5 islands
+# ---------------------------------------------------------------- MIM capacitors over the clock converter
+# Plates (Metal5) and top plates (TopMetal1) in a row over the rppd bars and the PMOS row,
+# west to east XC4 XC1 XC2 XC3. Each plate reaches its track through a Metal5 tab below
+# the plate (Via4 stays 0.81 um from the MIM, MIM.i) and a Metal4 column; each top plate
+# through a TopMetal1 tab down to a TopVia1 island below the plates. The columns sit
+# between the PMOS drops (Metal4).
 proc cap {name w cx cy} {
     box 0 0 0 0
     magic::gencell sg13g2::cap_cmim $name w $w l $w
@@ -429,8 +435,18 @@ proc cap {name w cx cy} {
     move n [g [expr {$cy - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]]um
     select clear
 }
-# plate (Metal5) to the track: Via4 at (x, y), Metal4 to the track, Via3
-proc plate_to {net x y} {
+# the nearest x east of x0 that is 0.5 um from every Metal4 column so far
+proc freecol {x0} {
+    set x $x0
+    while 1 {
+        set ok 1
+        foreach c $::m4cols {if {abs($c - $x) < 0.5} {set ok 0; break}}
+        if {$ok} {lappend ::m4cols $x; return $x}
+        set x [expr {$x + 0.05}]
+    }
+}
+# Via4 at (x, y) on Metal5, Metal4 down to the net's track, Via3
+proc m4down {net x y} {
     set yt [tracky $net]
     cut 4 $x $y
     R m5 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
@@ -438,50 +454,46 @@ proc plate_to {net x y} {
     cut 3 $x $yt
     drop $net $x
 }
-# TopMetal1 island: TopVia1 onto a Metal5 pad at (x, y)
-proc island {x y} {
-    R via5 [expr {$x - 0.32}] [expr {$y - 0.32}] [expr {$x + 0.32}] [expr {$y + 0.32}]
-    R m5 [expr {$x - 0.42}] [expr {$y - 0.42}] [expr {$x + 0.42}] [expr {$y + 0.42}]
-    R m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+set ycap 16.40
+set ypl  [expr {$ycap - 3.85}]     ;# plate bottom of the 6.5 um caps
+set ytab [expr {$ypl - 0.75}]      ;# Via4 of the plate tabs
+set yisl [expr {$ypl - 1.60}]      ;# TopVia1 islands
+proc plate_tab {net x} {
+    global ypl ytab
+    set x [freecol $x]
+    R m5 [expr {$x - 0.15}] [expr {$ytab - 0.15}] [expr {$x + 0.15}] $ypl
+    m4down $net $x $ytab
 }
-set cxw 5.5
-set cxe 15.5
-set cyl 8.45
-set cyu 16.45
-cap XC1 6.5 $cxw $cyl    ;# 63 fF, ckn to clock_gate_n
-cap XC2 6.5 $cxw $cyu    ;# 63 fF, ckn to clock_gate_p
-cap XC3 6.5 $cxe $cyu    ;# 63 fF, clock_b to clock_coupled
-cap XC4 2.3 $cxe $cyl    ;# balances ckp, ckp to vss
-# top plates: XC1 and XC2 share one TopMetal1 plate (ckn), led west to ckn's island;
-# XC3 (clock_b) and XC4 (ckp) led east to islands beside the clock converter
-set xi 21.0
-R m6 [expr {$cxw - 3.05}] [expr {$cyl - 3.05}] [expr {$cxw + 3.05}] [expr {$cyu + 3.05}]
-set yk [tracky ckn]
-R m6 0.0 [expr {$yk - 0.82}] [expr {$cxw - 2.0}] [expr {$yk + 0.82}]
-island 0.85 $yk
-plate_to ckn 0.85 $yk
-set yk [tracky clock_b]
-R m6 [expr {$cxe + 2.7}] [expr {$yk - 0.82}] [expr {$xi + 0.9}] [expr {$cyu + 3.05}]
-island $xi $yk
-plate_to clock_b $xi $yk
-set yk [tracky ckp]
-R m6 [expr {$cxe - 0.95}] [expr {$yk - 0.82}] [expr {$cxe + 0.95}] [expr {$cyl + 0.95}]
-R m6 [expr {$cxe - 0.95}] [expr {$yk - 0.82}] [expr {$xi + 0.9}] [expr {$yk + 0.82}]
-island $xi $yk
-plate_to ckp $xi $yk
-# bottom plates: a Metal5 tab out of each plate carries the Via4 (MIM.i)
-proc tab {x0 x1 y} {R m5 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]}
-tab [expr {$cxw + 3.85}] 10.5 [tracky clock_gate_n]
-plate_to clock_gate_n 10.35 [tracky clock_gate_n]
-tab [expr {$cxw + 3.85}] 11.05 [expr {$cyu - 3.45}]
-plate_to clock_gate_p 10.9 [expr {$cyu - 3.45}]
-tab [expr {$cxe + 3.85}] 20.15 [expr {$cyu - 3.45}]
-plate_to clock_coupled 19.95 [expr {$cyu - 3.45}]
-# XC4's bottom plate to the vss rail
-tab [expr {$cxe - 1.75}] 12.9 $cyl
-set x 13.05
-cut 4 $x $cyl
-R m4 [expr {$x - 0.11}] 0.35 [expr {$x + 0.11}] [expr {$cyl + 0.15}]
+proc top_tab {net x ytop} {
+    global yisl
+    set x [freecol $x]
+    R via5 [expr {$x - 0.32}] [expr {$yisl - 0.32}] [expr {$x + 0.32}] [expr {$yisl + 0.32}]
+    R m5 [expr {$x - 0.42}] [expr {$yisl - 0.42}] [expr {$x + 0.42}] [expr {$yisl + 0.42}]
+    R m6 [expr {$x - 0.82}] [expr {$yisl - 0.82}] [expr {$x + 0.82}] $ytop
+    m4down $net $x $yisl
+}
+set c4x 2.05
+set c1x 7.95
+set c2x 15.95
+set c3x 23.95
+cap XC4 2.3 $c4x $ycap    ;# balances ckp, ckp to vss
+cap XC1 6.5 $c1x $ycap    ;# 63 fF, ckn to clock_gate_n
+cap XC2 6.5 $c2x $ycap    ;# 63 fF, ckn to clock_gate_p
+cap XC3 6.5 $c3x $ycap    ;# 63 fF, clock_b to clock_coupled
+# top plates: XC1 and XC2 share one TopMetal1 plate (ckn)
+R m6 [expr {$c1x - 3.05}] [expr {$ycap - 3.05}] [expr {$c2x + 3.05}] [expr {$ycap + 3.05}]
+top_tab ckp $c4x [expr {$ycap - 0.5}]
+top_tab ckn [expr {($c1x + $c2x) / 2.0}] [expr {$ycap - 2.5}]
+top_tab clock_b $c3x [expr {$ycap - 2.5}]
+# bottom plates
+plate_tab clock_gate_n [expr {$c1x - 2.0}]
+plate_tab clock_gate_p [expr {$c2x + 2.0}]
+plate_tab clock_coupled [expr {$c3x + 2.0}]
+# XC4's plate to the vss rail down its own column, east of the west pins
+set x [freecol 3.30]
+R m5 [expr {$x - 0.15}] [expr {$ycap - 2.5}] [expr {$x + 0.15}] [expr {$ycap - 1.6}]
+cut 4 $x [expr {$ycap - 2.35}]
+R m4 [expr {$x - 0.11}] 0.35 [expr {$x + 0.11}] [expr {$ycap - 2.2}]
 stack 2 3 $x 0.5
 cut 3 $x 0.5
 

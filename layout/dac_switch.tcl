@@ -81,12 +81,12 @@ set supplies {vdd vss}
 # ---------------------------------------------------------------- tracks (hand assigned)
 array set trk {
     ckn 0  sample 0  dout 0
-    ib_sw 1  data_n 1  flop_b 1  flop_b_out 1  dclk 1
+    ib_sw 1  data_b 1  flop_b_out 1  dclk 1
     ckp 2  enable_n 2
     clock_coupled 3  tail_p 3  flop_x 3  flop_c 3  sample_late 3
-    clock_gate_p 4  data_b 4  flop_out 4
-    clock_gate_n 5  flop_y 5  sample_three 5
-    sample_mid 6
+    clock_gate_p 4  data_n 4  flop_b 4  flop_out 4
+    clock_gate_n 5  flop_y 5  sample_mid 5
+    sample_three 6
     amp_p 7  sample_two 7
     data 8
     clock_supply 9  mirror_p 9  flop_a 9  flop_q 9
@@ -147,10 +147,11 @@ proc mos {type name w l ng even odd gate tap {gap 0.8}} {
 proc wire_mos {type xc wf pitch ng even odd gate tap} {
     global YN YP supplies
     if {$type eq "n"} {
-        set ymid [expr {$YN + $wf / 2.0}]
+        # the strip's via at its end nearest the channel
+        set ymid [expr {$YN + $wf - 0.2}]
         set ygate [expr {$YN + $wf + 0.22}]
     } else {
-        set ymid [expr {$wf >= 0.5 ? $YP - $wf / 2.0 : $YP - 0.05}]
+        set ymid [expr {$wf >= 0.5 ? $YP - $wf + 0.2 : $YP - 0.05}]
         set ygate [expr {$YP - $wf - 0.22}]
     }
     # EVEN may list every strip's net, west to east, with ODD given as -
@@ -280,10 +281,14 @@ skip 0.4
 set ringA0 $xN
 set xN [expr {$xN + 0.9}]
 mos n XM9  40   0.3  20 vss tail_p ib_sw S
+# a tap column between the tail and the pair, so that XM7 and XM8 each stand 1.4 um from
+# a substrate tap on the outside
+set xsep [expr {$xN + 0.6}]
+set xN [expr {$xsep + 0.3}]
 mos n XM7  4    0.13 2 tail_p mirror_p dn W
 set xmid [expr {$xN + 0.4}]
 mos n XM8  4    0.13 2 tail_p amp_p dp E
-set xN [expr {$xN + 0.6}]
+set xN [expr {$xN + 1.1}]
 set ringA1 $xN
 set xN [expr {$xN + 0.4}]
 # XM5 (A, mirror_p) and XM6 (B, amp_p), w 12u ng 6 each, as one interdigitated row of 12
@@ -337,17 +342,18 @@ mos n XM55 2    0.13 1 vss dout enable_n S
 mos n XM58 2    0.13 1 vss dclk sample_late S
 mos n XM59 2    0.13 1 vss dclk enable_n S
 puts "ROWS N $xN P $xP ringC $ringC0 $ringC1 ringA $ringA0 $ringA1"
+# steering pair: tp | dp | isrc  isrc | dn | tn, mirrored about the isrc gap, in its own
+# ring 1.4 um from either device, east of every other device so that no other net's drop
+# crosses tp, isrc or tn
 sync
-# steering pair: tp | dp | isrc  isrc | dn | tn, mirrored about the isrc gap, in its own ring
-skip 0.4
+set xN [expr {$xN + 0.4}]
 set ringB0 $xN
-skip 0.9
+set xN [expr {$xN + 0.3}]
 mos n XM29 2    0.13 1 tp isrc dp W
 mos n XM30 2    0.13 1 isrc tn dn E 0.39
-skip 0.6
+set xN [expr {$xN + 1.1}]
 set ringB1 $xN
-skip 1.2
-set W [g $xN]
+set W [g [expr {$xN + 0.8}]]
 
 # ---------------------------------------------------------------- rails, wells, rings
 R m1  0 0 $W 1.0
@@ -390,6 +396,11 @@ proc ringP {x0 x1} {
     R nsc [expr {$x0 + 0.5}] [expr {$yb + 0.07}] [expr {$x1 - 0.5}] [expr {$yb + 0.23}]
 }
 ringN $ringA0 $ringA1
+foreach {a b c d} [list $xsep 0.25 [expr {$xsep + 0.3}] 4.45] {
+    R psd $a $b $c $d
+    R m1  $a $b $c $d
+    R psc [expr {$a + 0.07}] 0.9 [expr {$c - 0.07}] 4.38
+}
 ringP $ringC0 $ringC1
 ringN $ringB0 $ringB1
 

@@ -4,6 +4,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt_1v20_27c
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 .PHONY: all netlist layout sequencer check unit seqbench signoff trim loop estimate clean
 
@@ -16,18 +19,19 @@ build/xschem/%.spice: xschem/%.sch
 	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@
 
-# drawn cells: one Magic Tcl script each, GDS under build/layout (rppd markers added after Magic)
-PYTHON_EXE ?= python3
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
-
+# drawn cells: one Magic Tcl script each, GDS under build/layout; Magic leaves pSD and
+# EXTBlock off its rppd, added after
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl scripts/gds_rppd.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@
 	@grep "DRC magic" build/layout/$*.log || true
 	$(PYTHON_EXE) scripts/gds_rppd.py $@
+
+# the core places the drawn cells' GDS
+build/layout/core.gds: build/layout/preamp.gds build/layout/cml_latch.gds build/layout/dac_switch.gds
 
 sequencer: build/sequencer/sequencer.vvp
 

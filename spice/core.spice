@@ -13,12 +13,4 @@ xl3b vdd vss second_p second_n ck3n ck3p dp dn vbn cml_latch
 xswitch vdd vss en ib_sw dp dn ck1n ck1p isrc tp tn dout dclk dac_switch
 
 * estimated wire loads, dropped once drawn
-xc1 pre_p vss cparasitic c=5f
-xc2 pre_n vss cparasitic c=5f
-xc3 first_p vss cparasitic c=5f
-xc4 first_n vss cparasitic c=5f
-xc5 second_p vss cparasitic c=5f
-xc6 second_n vss cparasitic c=5f
-xc7 dp vss cparasitic c=20f
-xc8 dn vss cparasitic c=20f
 .ends

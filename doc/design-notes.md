@@ -546,3 +546,50 @@ ss_1v08_85c), against a window of 184 ps between 0.2 T either side: the TSPC flo
 than it falls (95 ps apart at ss_1v08_m20c), and near-metastable decisions, which L3 passes on while it is
 transparent, arrive late at the flop. This is not fixed; a flop with equal rise and fall delay, and an L3 that
 is transparent only briefly, are the next steps.
+
+## Layout: cml_latch, preamp and core
+
+Magic Tcl scripts layout/cml_latch.tcl, layout/preamp.tcl and layout/core.tcl (`make layout`), the kit's
+device generators, Metal2 columns, Metal3 straps along the rows and Metal4 jumpers across them.
+`signoff run signoff/core.toml --only drc,lvs,pex`:
+
+| cell | DRC | LVS | area | wiring |
+|---|---|---|---|---|
+| cml_latch | clean | 12 devices, 9 ports match | 344 um2 | 65.6 fF |
+| preamp | clean | 29 devices, 8 ports match | 923.8 um2 | 146.8 fF |
+| core | clean | 157 devices, 16 ports match | 8429.2 um2 | 935.6 fF |
+
+Differential nets of the extracted core, wiring capacitance summed over the net: pre_p 18.3 and pre_n 17.8 fF,
+first_p 39.0 and first_n 40.0 fF, second_p 25.6 and second_n 25.6 fF, dp 45.0 and dn 46.2 fF (the schematic
+carried 5, 5, 5 and 20 fF estimates); inside cml_latch qp 16.4 and qn 16.9 fF, inside preamp first_p and
+first_n 10.3 fF each, outp and outn 9.2 fF each. cml_latch's ckn line is 1.35 fF heavier than ckp, since ckn also
+reaches XM10 at the top of the cell; every latch is the same cell, so L1's two latches and L3's two see the same
+clock lines. Plots: doc/plots/layout_cml_latch.png, layout_preamp.png, layout_core.png
+(scripts/plot_layout.py).
+
+Matching as drawn: cml_latch's input pair XM1/XM2 as single fingers ABBA between XM8 and XM9, its cross pair
+XM3/XM4 and clock pair XM5/XM6 as two-finger units ABBA, dummies at each row's ends; preamp's XM15/XM16 and
+XM24/XM25 as two-finger units ABBA with dummies. XM17 and XM26 are split into two rows of equal halves (parallel
+fingers, which LVS merges). R2 (32 um) is two 16 um halves in series, one rppd each: the extracted netlist carries
+two more rppd heads, 2 x 70 ohm on 16.9 kohm, which moves swing_reference by about +2 mV (the swing target 0.36
+vdd by 0.5% of itself).
+
+Failures met while drawing, with cause and fix:
+- LVS saw no rppd: Magic's IHP output draws PolyRes and SalBlock but neither pSD nor EXTBlock over an rppd, and
+  Magic reading the GDS back needs both to find the resistor. scripts/gds_rppd.py draws pSD and EXTBlock over the
+  resistor's poly grown by 0.18 um, as the kit's own rppd PCell does; `make layout` runs it on every GDS.
+- Rebuilt cells with doubled shapes: `load` read the .mag saved by the run before, and the script painted over it.
+  Each script deletes its own .mag and GDS first.
+- Via2 on the gate bar of a 0.3 um multi-finger device lacked its Metal2 overlap (V2.c1): the generator's bar has
+  notches between the contact pads. Via2 sits on a gate, and Metal2 is drawn over the bar where a via lands.
+- w=0.5 um single fingers (preamp XM5, XM8): the generator's gate via1 stands under 0.21 um from the
+  source and drain via1 (V1.b). Their source and drain vias are left off (viasrc 0 viadrn 0) and the drain is
+  taken on Metal1 to a via1 beside the device.
+- preamp XM3 (w=0.15 um, l=4 um): the generator's gate contact Metal1 ends 0.13 um from the source and drain
+  Metal1 (M1.b). Drawn with gate_to_diffcont 0.3, which moves the diffusion contacts 0.11 um outwards; w and l are
+  unchanged.
+- Single-finger gate pads on Metal2 under the area rule (M2.d): the pads are widened to 0.6 um.
+- preamp: the upper tail row stood under 0.33 um from the p-tap bar above it (pSD.j), and the PMOS gates under
+  0.33 um from the n-tap bar (pSD.i): the tail row moved 0.5 um down and the n-tap bar 0.2 um up.
+- Straps ending on a via lacked the 0.05 um end overlap (V2.c1, M3.c1, M4.c1): every strap runs 0.05 um past
+  its last via, and short straps are stretched to the Metal3 and Metal4 area rule.

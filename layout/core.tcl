@@ -7,9 +7,9 @@
 # net in the gap west and east of it, and one Metal5 line per clock, which lands on both latches'
 # own Metal4 clock trunks. A bus of Metal3 lines under the cells carries the clocks, vbn, ib_cmp,
 # ib_sw and en from the west edge; Metal4 or Metal5 verticals take them up to the pins.
-# Supplies: vss on the cells' bottom rails (Metal1, joined across the gaps) and a Metal1 strap
-# in the gaps east of L1 and L3 for the upper latches' vss; vdd on a Metal1 rail over the top,
-# fed from each cell's vdd rail.
+# Supplies, about 8.4 mA: vss on a Metal1 plate under the bus, joined to the cells' bottom rails,
+# and a Metal1 strap in the gaps east of L1 and L3 for the upper latches' vss; vdd on a band of
+# Metal1 and Metal2 over the cells, fed from each cell's vdd rail.
 # The cells are read from their own GDS (build/layout) unchanged.
 
 set cellname core
@@ -68,7 +68,8 @@ set xL2 59.0
 set xL3 83.0
 set xD  109.03                ;# dac_switch, its bounding box starts 0.03 west of its origin
 set Wc [expr {$xD + 93.11}]
-set Htop [expr {$Ya+$HL}]
+set Htop [expr {$Ya+$HL}]     ;# top of the cells
+set Hc [expr {$Htop+3.0}]      ;# top of the core
 place xpre preamp $xP $Yc
 place xl1b cml_latch $xL1 $Yc
 place xl1a cml_latch $xL1 $Ya
@@ -88,8 +89,10 @@ set lvbn 10.0
 set lpin 0.5
 
 # ---- supplies ----
-rect metal1 0 $Yc $Wc [expr {$Yc+1.0}]                         ;# vss: the cells' bottom rails joined
-rect metal1 0 [expr {$Htop-1.0}] $Wc $Htop                      ;# vdd over the top
+rect metal1 0 0 $Wc [expr {$Yc+1.0}]                            ;# vss: plate under the bus, the cells' bottom rails
+rect metal1 0 [expr {$Htop-1.0}] $Wc $Hc                        ;# vdd: band over the top
+rect metal2 0 [expr {$Htop+0.2}] $Wc $Hc
+rect via1 0.3 [expr {$Htop+0.5}] [expr {$Wc-0.3}] [expr {$Hc-0.3}]
 rect metal1 $xP [expr {$Yc+28.8}] [expr {$xP+31.0}] $Htop       ;# preamp vdd up to it
 rect metal1 [expr {$xL2+0.5}] [expr {$Yc+16.2}] [expr {$xL2+19.5}] $Htop   ;# xl2 vdd up to it
 rect metal1 [expr {$xD+0.0}] [expr {$Yc+19.38}] [expr {$xD+3.0}] $Htop     ;# dac_switch vdd up to it
@@ -209,8 +212,8 @@ foreach {net x ypin} [list ck1p 106.2 4.95 ck1n 106.8 5.97 ib_sw 107.4 5.46 en 1
 }
 
 # ---- ports ----
-label_pin vdd metal1 0 [expr {$Htop-1.0}] $Wc $Htop
-label_pin vss metal1 0 $Yc $Wc [expr {$Yc+1.0}]
+label_pin vdd metal1 0 [expr {$Htop-1.0}] $Wc $Hc
+label_pin vss metal1 0 0 $Wc [expr {$Yc+1.0}]
 label_pin inp metal3 0 [expr {$Yc+18.02-0.1}] 0.6 [expr {$Yc+18.02+0.1}]
 label_pin inn metal3 0 [expr {$Yc+15.58-0.1}] 0.6 [expr {$Yc+15.58+0.1}]
 foreach net {ck1p ck1n ck3p ck3n ib_cmp ib_sw en} {
@@ -226,6 +229,6 @@ rect metal3 0 [expr {$Yc+15.58-0.1}] 0.6 [expr {$Yc+15.58+0.1}]
 
 # ---- write ----
 select top cell
-puts "core: [f $Wc] x [f $Htop] um"
+puts "core: [f $Wc] x [f $Hc] um"
 gds write $cellname.gds
 quit -noprompt

@@ -557,11 +557,11 @@ device generators, Metal2 columns, Metal3 straps along the rows and Metal4 jumpe
 |---|---|---|---|---|
 | cml_latch | clean | 12 devices, 9 ports match | 344 um2 | 65.6 fF |
 | preamp | clean | 29 devices, 8 ports match | 923.8 um2 | 146.8 fF |
-| core | clean | 157 devices, 16 ports match | 8429.2 um2 | 935.6 fF |
+| core | clean | 157 devices, 16 ports match | 9096.3 um2 | 975.7 fF |
 
 Differential nets of the extracted core, wiring capacitance summed over the net: pre_p 18.3 and pre_n 17.8 fF,
-first_p 39.0 and first_n 40.0 fF, second_p 25.6 and second_n 25.6 fF, dp 45.0 and dn 46.2 fF (the schematic
-carried 5, 5, 5 and 20 fF estimates); inside cml_latch qp 16.4 and qn 16.9 fF, inside preamp first_p and
+first_p 39.0 and first_n 40.0 fF, second_p 25.6 and second_n 25.6 fF, dp 45.2 and dn 46.2 fF (the schematic
+carried 5, 5, 5 and 20 fF estimates); ck1p 48.9, ck1n 44.3, ck3p 34.1, ck3n 25.2 and vbn 99.9 fF; inside cml_latch qp 16.4 and qn 16.9 fF, inside preamp first_p and
 first_n 10.3 fF each, outp and outn 9.2 fF each. cml_latch's ckn line is 1.35 fF heavier than ckp, since ckn also
 reaches XM10 at the top of the cell; every latch is the same cell, so L1's two latches and L3's two see the same
 clock lines. Plots: doc/plots/layout_cml_latch.png, layout_preamp.png, layout_core.png
@@ -591,5 +591,8 @@ Failures met while drawing, with cause and fix:
 - Single-finger gate pads on Metal2 under the area rule (M2.d): the pads are widened to 0.6 um.
 - preamp: the upper tail row stood under 0.33 um from the p-tap bar above it (pSD.j), and the PMOS gates under
   0.33 um from the n-tap bar (pSD.i): the tail row moved 0.5 um down and the n-tap bar 0.2 um up.
+- The core's supplies carry about 8.4 mA, more than a 1 um Metal1 rail should: vss is a Metal1 plate under the
+  clock bus (8 um with the cells' rails), and vdd a 4 um Metal1 band with Metal2 over it above the cells
+  (the core grew from 42 to 45 um in height).
 - Straps ending on a via lacked the 0.05 um end overlap (V2.c1, M3.c1, M4.c1): every strap runs 0.05 um past
   its last via, and short straps are stretched to the Metal3 and Metal4 area rule.

@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 
-.PHONY: all netlist layout sequencer check unit seqbench signoff trim loop estimate clean
+.PHONY: all netlist layout layout-plots sequencer check unit seqbench signoff trim loop estimate clean
 
 all: netlist sequencer layout
 
@@ -21,6 +21,12 @@ build/layout/%.gds: layout/%.tcl scripts/gds_extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
 	@test -s $@
 	$(PYTHON_EXE) scripts/gds_extblock.py $@
+
+# the committed layout plots (make layout-plots after a change of a cell)
+layout-plots: $(LAYOUTS:%=doc/plots/%_layout.png)
+
+doc/plots/%_layout.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@ 1800
 
 netlist: $(NETLISTS)
 

@@ -1,17 +1,18 @@
 # dac_switch: DAC steering pair, dp/dn-to-CMOS converter, AC-coupled clock converter,
 # TSPC retiming flop and the dout/dclk output gates, drawn for IHP SG13G2.
 #
-# One tier, 0.005 um grid:
-#   vss rail (Metal1 + Metal2 over a substrate tap) at the bottom,
+# One tier, 0.005 um grid, south to north:
+#   vss rail (Metal1 + Metal2 over a substrate tap),
 #   NMOS row (gates contacted on top, sources on Metal1 straight down to vss),
-#   channel of Metal3 tracks, one net a track (N drops on Metal2, P drops on Metal4),
+#   channel of Metal3 tracks, one net a track (NMOS drops on Metal2, PMOS drops on Metal4),
 #   three rppd bars above the tracks,
 #   PMOS row (gates contacted below, sources on Metal1 straight up to vdd) in one n-well,
-#   vdd rail (Metal1 + Metal2 over an n-well tap) at the top.
-# The MIM capacitors sit on Metal5/TopMetal1 over the clock converter's rppd bars and PMOS.
-# Steering pair XM29/XM30 at the east end, mirrored about its isrc drop, in a substrate
-# guard ring; converter pair XM7/XM8 and tail XM9 in a substrate guard ring, mirror XM5/XM6
-# in an n-well guard ring; both pairs mirrored about their centre lines.
+#   vdd rail (Metal1 + Metal2 over an n-well tap).
+# dp and dn run on Metal5 over the NMOS row. The MIM capacitors sit on Metal5/TopMetal1 over
+# the clock converter's rppd bars and PMOS, at the west end.
+# Steering pair XM29/XM30 at the east end, mirrored about its isrc gap, in a substrate guard
+# ring; converter pair XM7/XM8 mirrored about its centre line, with the tail XM9, in a
+# substrate guard ring; the mirror XM5/XM6 interdigitated above the pair in an n-well ring.
 # Sizes: each device's total w, l and ng sit on its own line below (w is the total, the
 # drawn finger is w/ng), as in xschem/dac_switch.sch.
 

@@ -546,3 +546,32 @@ ss_1v08_85c), against a window of 184 ps between 0.2 T either side: the TSPC flo
 than it falls (95 ps apart at ss_1v08_m20c), and near-metastable decisions, which L3 passes on while it is
 transparent, arrive late at the flop. This is not fixed; a flop with equal rise and fall delay, and an L3 that
 is transparent only briefly, are the next steps.
+
+## dac_switch layout
+
+layout/dac_switch.tcl draws the cell in one tier (93.1 x 20.4 um): the vss rail, the NMOS row, a channel of 14
+Metal3 tracks with one net a track, three rppd bars, the PMOS row and the vdd rail. The four MIM capacitors
+sit on Metal5/TopMetal1 over the clock converter at the west end; dp and dn run on Metal5 over the NMOS row;
+the steering pair is the last device at the east end, in its own substrate ring, with tp, isrc and tn going
+straight east. XM7/XM8 stand mirrored in the substrate ring of the tail XM9, with a tap column between XM9
+and XM7 so that each of the pair is 1.4 um from a tap on both sides (XM29/XM30 likewise in theirs); XM5/XM6
+are one interdigitated row (drains A B B A A B) in an n-well ring above them. `make layout` builds it and
+adds the rppd's EXTBlock (scripts/gds_extblock.py). signoff/core.toml, drc, lvs and pex: DRC clean, LVS
+matched, 1898.2 um2, 326.5 fF of wiring. Per net: dp 8.4 fF, dn 8.5 fF, tp 2.30 fF, tn 2.31 fF, isrc 3.5 fF.
+
+Failures met:
+- rppd not seen by LVS: Magic writes no EXTBlock (111/0). The first fix grew the resistor's GatPoly, but
+  Magic writes a resistor's body as PolyRes (128/0) only, so EXTBlock covered the heads and LVS found
+  0.43 um fragments instead of three resistors. EXTBlock is now the heads and the body grown by 0.18 um, in
+  the resistor's own cell (a top-cell shape does not reach it through the hierarchy).
+- Via4 on a MIM bottom plate (MIM.i: Via4 at least 0.81 um from the MIM): each plate leaves through a
+  Metal5 tab below it, with its Via4 and Metal4 column outside that distance.
+- TopVia1 drawn 0.42 um: Magic found no room for the cut (its rule needs 0.62 um); drawn 0.64 um.
+- dp and dn on neighbouring Metal3 tracks across the cell carried 35 and 33 fF. On Metal5 lines 0.5 um
+  apart they still coupled 11 fF to each other; 2.4 um apart, 2.3 fF, and 8.4 fF each in all.
+- The steering pair under the last PMOS output gates saved 6 um but put clock_mid's Metal4 drops over tp's
+  track: tp 3.00 fF against tn 2.78 fF. The pair went back east of every other device (2.53 and 2.47 fF).
+  The dp gate line, which runs down to its Metal5 line, ran beside tp's drain drop over 1.4 um and dn's over
+  0.7 um; with the drain vias at the strip's channel end both run about 0.6 um (0.23 and 0.21 fF).
+- A gate bar led east of a device reached within 0.09 um of the next ring's Metal1 (M1.b): 0.6 um more space.
+- XM51's 0.3 um strip carried too little Metal1 for its via (M1.d): the strip's Metal1 is widened.

@@ -74,7 +74,8 @@ silent in transient, and no `.noise` estimate has been made yet.
 ## Commands
 
 The project needs the sign-off command `signoff`, installed on the chip machine, besides ngspice 45,
-xschem, Icarus Verilog, Tcl with tcllib and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last
+xschem, Icarus Verilog, Tcl with tcllib, Magic, KLayout's Python module (`$PYTHON_EXE`) and the IHP SG13G2 kit
+under `$PDK_ROOT`. Only a run whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 signoff/pending, each row with its reason.
 
@@ -85,6 +86,7 @@ signoff/pending, each row with its reason.
 | `make trim` | the per-corner trim search (Q 50), which writes trim/trim.spice |
 | `make estimate` | after `make check`, the behavioural loop with each corner's measured tank Q, loop delay and loop pulse, beside the transistor figure of row 3 |
 | `make crossed` | each block's shortest bench at the crossed corners (outside CI); results in build/crossed.log, recorded in sweeps/crossed-corners.md |
+| `make layout` | each drawn cell's GDS in build/layout/ from its Magic script in layout/ (part of `make all`); `make layout-plots` redraws doc/plots/CELL_layout.png |
 
 signoff/kresa.toml (kind models) holds the specification's rows on the schematic and the project's own rows;
 signoff/core.toml (kind analog) holds row 1 and the loop delay on the core, which is not drawn yet, so its

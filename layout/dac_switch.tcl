@@ -55,7 +55,7 @@ proc stack {lo hi x y} {
 set YN    1.60                  ;# NMOS diffusion bottom
 set Y0    4.95                  ;# first track
 set TP    0.51                  ;# track pitch (one finger pitch, see the steering pair)
-set NTRK  14                    ;# tracks
+set NTRK  15                    ;# tracks
 set YTOP_TRK [expr {$Y0 + $TP * ($NTRK - 1)}]
 set YRES  [expr {$YTOP_TRK + 0.90}]   ;# lowest rppd bar centre
 set RPITCH 1.20
@@ -80,19 +80,23 @@ proc drop {net x {kind n}} {
 set supplies {vdd vss}
 
 # ---------------------------------------------------------------- tracks (hand assigned)
+# ckp and ckn take the top tracks at the west end; ib_sw and clock_bias (bias lines) lie beside
+# no clocked net (clock_b beside clock_bias coupled 5 fF into it)
 array set trk {
-    ckn 0  sample 0  dout 0
-    ib_sw 1  data_b 1  flop_b_out 1  dclk 1
-    ckp 2  enable_n 2
-    clock_coupled 3  tail_p 3  flop_x 3  flop_c 3  sample_late 3
-    clock_gate_p 4  data_n 4  flop_b 4  flop_out 4
-    clock_gate_n 5  flop_y 5  sample_mid 5
-    sample_three 6
-    amp_p 7  sample_two 7
+    clock_gate_n 0  sample 0  dout 0
+    clock_coupled 1  tail_p 1  flop_x 1  sample_mid 1  dclk 1
+    ib_sw 3  data_b 3  flop_b_out 3  sample_late 3
+    data_n 4  flop_b 4  flop_out 4
+    clock_gate_p 5  flop_y 5  sample_three 5
+    flop_c 6  sample_two 6
+    amp_p 7
     data 8
     clock_supply 9  mirror_p 9  flop_a 9  flop_q 9
     en 10  out_mid 10  clock_mid 10
-    clock_bias 11  clock_b 12  clock_n 13
+    clock_bias 11
+    enable_n 12  ckp 12
+    clock_b 13
+    clock_n 14  ckn 14
 }
 # the steering pair's drains leave east on tracks 1.71 um apart, the same as the distance
 # between the two drain strips, so that tp and tn see the same length of metal

@@ -549,7 +549,7 @@ is transparent only briefly, are the next steps.
 
 ## dac_switch layout
 
-layout/dac_switch.tcl draws the cell in one tier (93.1 x 20.4 um): the vss rail, the NMOS row, a channel of 14
+layout/dac_switch.tcl draws the cell in one tier (93.1 x 20.9 um): the vss rail, the NMOS row, a channel of 15
 Metal3 tracks with one net a track, three rppd bars, the PMOS row and the vdd rail. The four MIM capacitors
 sit on Metal5/TopMetal1 over the clock converter at the west end; dp and dn run on Metal5 over the NMOS row;
 the steering pair is the last device at the east end, in its own substrate ring, with tp, isrc and tn going
@@ -557,7 +557,9 @@ straight east. XM7/XM8 stand mirrored in the substrate ring of the tail XM9, wit
 and XM7 so that each of the pair is 1.4 um from a tap on both sides (XM29/XM30 likewise in theirs); XM5/XM6
 are one interdigitated row (drains A B B A A B) in an n-well ring above them. `make layout` builds it and
 adds the rppd's EXTBlock (scripts/gds_extblock.py). signoff/core.toml, drc, lvs and pex: DRC clean, LVS
-matched, 1898.2 um2, 326.5 fF of wiring. Per net: dp 8.4 fF, dn 8.5 fF, tp 2.30 fF, tn 2.31 fF, isrc 3.5 fF.
+matched, 1945.7 um2, 322.0 fF of wiring. Per net: dp 8.4 fF, dn 8.5 fF, tp 2.30 fF, tn 2.31 fF, isrc 3.5 fF.
+The bias lines ib_sw and clock_bias have no clocked track beside them: clock_b beside clock_bias had coupled
+5.0 fF into it (now 0.6 fF), ckn beside ib_sw 2.1 fF, sample 2.9 fF.
 
 Failures met:
 - rppd not seen by LVS: Magic writes no EXTBlock (111/0). The first fix grew the resistor's GatPoly, but

@@ -551,7 +551,7 @@ foreach n1 [array names used] {
 foreach net {dp dn} xs {0.5 1.1} {
     set y $y5($net)
     set xe [lindex [lsort -real $m5x($net)] end]
-    R m5 0 [expr {$y - 0.15}] [expr {$xe + 0.15}] [expr {$y + 0.15}]
+    R m5 0 [expr {$y - 0.11}] [expr {$xe + 0.11}] [expr {$y + 0.11}]
     R m3 0 [expr {$y - 0.11}] [expr {$xs + 0.2}] [expr {$y + 0.11}]
     stack 3 5 $xs $y
 }
@@ -582,7 +582,7 @@ foreach net {en ib_sw dp dn ckp ckn isrc tp tn dout dclk} {
 
 puts "dac_switch: [llength $devices] transistors, W $W um, H [g $YVDD1] um"
 select top cell
-save dac_switch
+writeall force
 gds write ../dac_switch.gds
 drc on
 drc catchup

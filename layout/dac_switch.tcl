@@ -62,7 +62,6 @@ set RPITCH 1.20
 set YP    [expr {$YRES + 2 * $RPITCH + 4.0}]  ;# PMOS diffusion top
 set YVDD0 [expr {$YP + 0.50}]
 set YVDD1 [expr {$YP + 1.50}]
-set XW    0.0                   ;# west edge
 set trkw  0.22                  ;# track and drop width
 
 proc tracky {net} {
@@ -80,6 +79,9 @@ proc drop {net x {kind n}} {
 set supplies {vdd vss}
 
 # ---------------------------------------------------------------- tracks (hand assigned)
+# `DAC_SPANS=1 magic ... layout/dac_switch.tcl` prints each net's span along the cell (and
+# its PMOS and NMOS drops), from which this table was chosen; nets that share a track must
+# not overlap (checked below).
 # ckp and ckn take the top tracks at the west end; ib_sw and clock_bias (bias lines) lie beside
 # no clocked net (clock_b beside clock_bias coupled 5 fF into it)
 array set trk {
@@ -105,9 +107,12 @@ set ytrk(isrc) [expr {$ytrk(tp) + 0.855}]
 set ytrk(tn)   [expr {$ytrk(tp) + 1.71}]
 
 # ---------------------------------------------------------------- devices
-# mos TYPE NAME W L NG EVEN ODD GATE TAP
-#   EVEN/ODD: nets of the even (0, 2, ..) and odd source/drain strips counted from the west;
-#   TAP: where the gate leaves for its track: S over a supply strip, W or E beside the device.
+# mos TYPE NAME W L NG EVEN ODD GATE TAP [GAP]
+#   W, L, NG: the schematic's total width, length and fingers;
+#   EVEN/ODD: nets of the even (0, 2, ..) and odd source/drain strips counted from the west,
+#   or EVEN the list of every strip's net and ODD "-";
+#   TAP: where the gate leaves for its track: S over a supply strip, W or E beside the device;
+#   GAP: diffusion to diffusion from the previous device in the row (0.8 um).
 set xN 4.0
 set xP 4.0
 set m4cols {}
@@ -346,7 +351,6 @@ mos n XM54 2    0.13 1 vss dout flop_out S
 mos n XM55 2    0.13 1 vss dout enable_n S
 mos n XM58 2    0.13 1 vss dclk sample_late S
 mos n XM59 2    0.13 1 vss dclk enable_n S
-puts "ROWS N $xN P $xP ringC $ringC0 $ringC1 ringA $ringA0 $ringA1"
 # steering pair: tp | dp | isrc  isrc | dn | tn, mirrored about the isrc gap, in its own
 # ring 1.4 um from either device, east of every other device so that no other net's drop
 # crosses tp, isrc or tn
@@ -566,18 +570,12 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 pin vdd m2 0 $YVDD0 1.0 $YVDD1
 pin vss m2 0 0 1.0 1.0
+# in the schematic's port order, on Metal3 at the edge
 foreach net {en ib_sw dp dn ckp ckn isrc tp tn dout dclk} {
     set y [expr {$net in {dp dn} ? $y5($net) : [tracky $net]}]
     if {$net in $west} {set x1 0; set x2 0.4} else {set x1 [expr {$W - 0.4}]; set x2 $W}
     set hw [expr {$net in $wide ? 0.2 : 0.11}]
-    if {$net eq "en"} {
-        pin en m3 $x1 [expr {$y - $hw}] $x2 [expr {$y + $hw}]
-        pin ib_sw m3 $x1 [expr {[tracky ib_sw] - 0.11}] $x2 [expr {[tracky ib_sw] + 0.11}]
-    } elseif {$net in {dp dn}} {
-        pin $net m3 0 [expr {$y5($net) - 0.11}] 0.4 [expr {$y5($net) + 0.11}]
-    } elseif {$net ne "ib_sw"} {
-        pin $net m3 $x1 [expr {$y - $hw}] $x2 [expr {$y + $hw}]
-    }
+    pin $net m3 $x1 [expr {$y - $hw}] $x2 [expr {$y + $hw}]
 }
 
 puts "dac_switch: [llength $devices] transistors, W $W um, H [g $YVDD1] um"

@@ -557,7 +557,7 @@ straight east. XM7/XM8 stand mirrored in the substrate ring of the tail XM9, wit
 and XM7 so that each of the pair is 1.4 um from a tap on both sides (XM29/XM30 likewise in theirs); XM5/XM6
 are one interdigitated row (drains A B B A A B) in an n-well ring above them. `make layout` builds it and
 adds the rppd's EXTBlock (scripts/gds_extblock.py). signoff/core.toml, drc, lvs and pex: DRC clean, LVS
-matched, 1945.7 um2, 322.0 fF of wiring. Per net: dp 8.4 fF, dn 8.5 fF, tp 2.30 fF, tn 2.31 fF, isrc 3.5 fF.
+matched, 1945.7 um2, 321.7 fF of wiring. Per net: dp 8.2 fF, dn 8.2 fF, tp 2.30 fF, tn 2.31 fF, isrc 3.5 fF.
 The bias lines ib_sw and clock_bias have no clocked track beside them: clock_b beside clock_bias had coupled
 5.0 fF into it (now 0.6 fF), ckn beside ib_sw 2.1 fF, sample 2.9 fF.
 
@@ -570,7 +570,7 @@ Failures met:
   Metal5 tab below it, with its Via4 and Metal4 column outside that distance.
 - TopVia1 drawn 0.42 um: Magic found no room for the cut (its rule needs 0.62 um); drawn 0.64 um.
 - dp and dn on neighbouring Metal3 tracks across the cell carried 35 and 33 fF. On Metal5 lines 0.5 um
-  apart they still coupled 11 fF to each other; 2.4 um apart, 2.3 fF, and 8.4 fF each in all.
+  apart they still coupled 11 fF to each other; 2.4 um apart and 0.22 um wide, 2.2 fF, and 8.2 fF each in all.
 - The steering pair under the last PMOS output gates saved 6 um but put clock_mid's Metal4 drops over tp's
   track: tp 3.00 fF against tn 2.78 fF. The pair went back east of every other device (2.53 and 2.47 fF).
   The dp gate line, which runs down to its Metal5 line, ran beside tp's drain drop over 1.4 um and dn's over

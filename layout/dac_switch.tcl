@@ -503,10 +503,10 @@ cap XC3 6.5 $c3x $ycap    ;# 63 fF, clock_b to clock_coupled
 # top plates: XC1 and XC2 share one TopMetal1 plate (ckn)
 R m6 [expr {$c1x - 3.05}] [expr {$ycap - 3.05}] [expr {$c2x + 3.05}] [expr {$ycap + 3.05}]
 top_tab ckp $c4x [expr {$ycap - 0.5}]
-top_tab ckn [expr {($c1x + $c2x) / 2.0}] [expr {$ycap - 2.5}]
+top_tab ckn [expr {$c1x - 2.0}] [expr {$ycap - 2.5}]
 top_tab clock_b $c3x [expr {$ycap - 2.5}]
 # bottom plates
-plate_tab clock_gate_n [expr {$c1x - 2.0}]
+plate_tab clock_gate_n [expr {$c1x + 2.0}]
 plate_tab clock_gate_p [expr {$c2x + 2.0}]
 plate_tab clock_coupled [expr {$c3x + 2.0}]
 # XC4's plate to the vss rail down its own column, east of the west pins

@@ -520,14 +520,13 @@ cut 3 $x 0.5
 # ---------------------------------------------------------------- tracks and pins
 set west {en ib_sw dp dn ckp ckn}
 set east {isrc tp tn dout dclk}
-set wide {isrc tp tn}
 foreach net [lsort [array names span]] {
     set xs [lsort -real $span($net)]
     set a [expr {[lindex $xs 0] - 0.2}]
     set b [expr {[lindex $xs end] + 0.2}]
     if {$net in $west} {set a 0}
     if {$net in $east} {set b $W}
-    set hw [expr {$net in $wide ? 0.2 : 0.11}]
+    set hw 0.11   ;# tp, isrc and tn too: they carry at most 0.22 mA
     set y [tracky $net]
     R m3 $a [expr {$y - $hw}] $b [expr {$y + $hw}]
     set used($net) [list $a $b $y]
@@ -574,7 +573,7 @@ pin vss m2 0 0 1.0 1.0
 foreach net {en ib_sw dp dn ckp ckn isrc tp tn dout dclk} {
     set y [expr {$net in {dp dn} ? $y5($net) : [tracky $net]}]
     if {$net in $west} {set x1 0; set x2 0.4} else {set x1 [expr {$W - 0.4}]; set x2 $W}
-    set hw [expr {$net in $wide ? 0.2 : 0.11}]
+    set hw 0.11
     pin $net m3 $x1 [expr {$y - $hw}] $x2 [expr {$y + $hw}]
 }
 

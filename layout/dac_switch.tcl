@@ -367,8 +367,8 @@ set W [g [expr {$xN + 0.8}]]
 # ---------------------------------------------------------------- rails, wells, rings
 R m1  0 0 $W 1.0
 R m2  0 0 $W 1.0
-R psd 0 0.25 $W 0.75
-R psc 0.3 0.35 [expr {$W - 0.3}] 0.65
+R psd 0.3 0.25 [expr {$W - 0.3}] 0.75
+R psc 0.4 0.35 [expr {$W - 0.4}] 0.65
 R via1 0.3 0.4 [expr {$W - 0.3}] 0.6
 R m1  0 $YVDD0 $W $YVDD1
 R m2  0 $YVDD0 $W $YVDD1

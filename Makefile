@@ -8,9 +8,15 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: all netlist layout sequencer check unit seqbench signoff trim loop estimate clean
+.PHONY: all netlist layout layout-plots sequencer check unit seqbench signoff trim loop estimate clean
 
 all: netlist layout sequencer
+
+# the committed layout plots (make layout-plots after a change of a cell), each under 300 kB
+layout-plots: $(LAYOUTS:%=doc/plots/%_layout.png)
+
+doc/plots/%_layout.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@ 1200
 
 netlist: $(NETLISTS)
 

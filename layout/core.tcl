@@ -18,6 +18,15 @@ cd build/layout
 file delete -force $cellname.gds
 gds readonly true
 foreach c {preamp cml_latch dac_switch} { gds read $c.gds }
+# dac_switch is drawn on another branch: its size and pins are read from its own labels
+load dac_switch
+box values 0 0 0 0
+foreach n {dp dn ckp ckn en ib_sw isrc tp tn dout dclk vdd} {
+    findlabel $n
+    set dpin($n) [box values]
+}
+select top cell
+set dbox [box values]
 load $cellname
 box values 0 0 0 0
 
@@ -66,8 +75,8 @@ set xP  0.0                   ;# preamp 31 x 29.8
 set xL1 35.0                  ;# latches 20 x 17.2
 set xL2 59.0
 set xL3 83.0
-set xD  109.03                ;# dac_switch, its bounding box starts 0.03 west of its origin
-set Wc [expr {$xD + 93.11}]
+set xD  [expr {109.0-[lindex $dbox 0]}]   ;# dac_switch
+set Wc [expr {$xD + [lindex $dbox 2]}]
 set Htop [expr {$Ya+$HL}]     ;# top of the cells
 set Hc [expr {$Htop+3.0}]      ;# top of the core
 place xpre preamp $xP $Yc
@@ -95,7 +104,7 @@ rect metal2 0 [expr {$Htop+0.2}] $Wc $Hc
 rect via1 0.3 [expr {$Htop+0.5}] [expr {$Wc-0.3}] [expr {$Hc-0.3}]
 rect metal1 $xP [expr {$Yc+28.8}] [expr {$xP+31.0}] $Htop       ;# preamp vdd up to it
 rect metal1 [expr {$xL2+0.5}] [expr {$Yc+16.2}] [expr {$xL2+19.5}] $Htop   ;# xl2 vdd up to it
-rect metal1 [expr {$xD+0.0}] [expr {$Yc+19.38}] [expr {$xD+3.0}] $Htop     ;# dac_switch vdd up to it
+rect metal1 [expr {$xD+[lindex $dpin(vdd) 0]}] [expr {$Yc+[lindex $dpin(vdd) 1]}] [expr {$xD+[lindex $dpin(vdd) 2]}] $Htop ;# dac_switch vdd up to it
 # xl1b's vdd: strap in the gap west of L1
 rect metal1 33.0 [expr {$Yc+16.2}] 34.0 $Htop
 rect metal1 33.0 [expr {$Yc+16.2}] $xL1 [expr {$Yc+17.2}]
@@ -189,13 +198,14 @@ link [expr {$xL1+20.0}] [list $Yc $Ya] $xL2 [list $Yc] 56.0 57.0
 # L2 to L3: second_p, second_n
 link [expr {$xL2+20.0}] [list $Yc] $xL3 [list $Yc $Ya] 80.4 81.4
 
-# ---- L3 to dac_switch: dp (its pin 1.6), dn (4.0) ----
+# ---- L3 to dac_switch: dp, dn ----
 foreach y [list $Yc $Ya] {
     hstrap [expr {$xL3+19.4}] 104.35 [expr {$y+$lqp}]
     hstrap [expr {$xL3+19.4}] 105.35 [expr {$y+$lqn}]
 }
-set ydp [expr {$Yc+1.6}]
-set ydn [expr {$Yc+4.0}]
+proc ymid {b} { return [expr {([lindex $b 1]+[lindex $b 3])/2.0}] }
+set ydp [expr {$Yc+[ymid $dpin(dp)]}]
+set ydn [expr {$Yc+[ymid $dpin(dn)]}]
 hstrap 104.05 [expr {$xD+0.4}] $ydp 0.22
 hstrap 105.05 [expr {$xD+0.4}] $ydn 0.22
 vstrap 104.2 [expr {$ydp-0.15}] [expr {$Ya+$lqp+0.15}]
@@ -203,7 +213,7 @@ foreach y [list $ydp [expr {$Yc+$lqp}] [expr {$Ya+$lqp}]] { cut via3 104.2 $y }
 vstrap 105.2 [expr {$ydn-0.15}] [expr {$Ya+$lqn+0.15}]
 foreach y [list $ydn [expr {$Yc+$lqn}] [expr {$Ya+$lqn}]] { cut via3 105.2 $y }
 # its ckp takes ck1n, its ckn ck1p; ib_sw and en
-foreach {net x ypin} [list ck1p 106.2 4.95 ck1n 106.8 5.97 ib_sw 107.4 5.46 en 108.0 10.05] {
+foreach {net x ypin} [list ck1p 106.2 [ymid $dpin(ckn)] ck1n 106.8 [ymid $dpin(ckp)] ib_sw 107.4 [ymid $dpin(ib_sw)] en 108.0 [ymid $dpin(en)]] {
     set y [expr {$Yc+$ypin}]
     vstrap $x [expr {$yb($net)-0.3}] [expr {$y+0.15}]
     cut via3 $x $yb($net)
@@ -219,10 +229,11 @@ label_pin inn metal3 0 [expr {$Yc+15.58-0.1}] 0.6 [expr {$Yc+15.58+0.1}]
 foreach net {ck1p ck1n ck3p ck3n ib_cmp ib_sw en} {
     label_pin $net metal3 0 [expr {$yb($net)-0.2}] 0.6 [expr {$yb($net)+0.2}]
 }
-# dac_switch's east pins (its own Metal3, x 92.68 to 93.08)
-foreach {net y hw} {isrc 8.865 0.2 tp 8.01 0.2 tn 9.72 0.2 dout 4.95 0.11 dclk 5.46 0.11} {
-    rect metal3 [expr {$xD+92.68}] [expr {$Yc+$y-$hw}] [expr {$xD+93.08}] [expr {$Yc+$y+$hw}]
-    label_pin $net metal3 [expr {$xD+92.68}] [expr {$Yc+$y-$hw}] [expr {$xD+93.08}] [expr {$Yc+$y+$hw}]
+# dac_switch's east pins, on its own Metal3
+foreach net {isrc tp tn dout dclk} {
+    lassign $dpin($net) x1 y1 x2 y2
+    rect metal3 [expr {$xD+$x1}] [expr {$Yc+$y1}] [expr {$xD+$x2}] [expr {$Yc+$y2}]
+    label_pin $net metal3 [expr {$xD+$x1}] [expr {$Yc+$y1}] [expr {$xD+$x2}] [expr {$Yc+$y2}]
 }
 rect metal3 0 [expr {$Yc+18.02-0.1}] 0.6 [expr {$Yc+18.02+0.1}]
 rect metal3 0 [expr {$Yc+15.58-0.1}] 0.6 [expr {$Yc+15.58+0.1}]

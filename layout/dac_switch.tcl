@@ -1,17 +1,18 @@
 # dac_switch: DAC steering pair, dp/dn-to-CMOS converter, AC-coupled clock converter,
 # TSPC retiming flop and the dout/dclk output gates, drawn for IHP SG13G2.
 #
-# One tier, 0.005 um grid:
-#   vss rail (Metal1 + Metal2 over a substrate tap) at the bottom,
+# One tier, 0.005 um grid, south to north:
+#   vss rail (Metal1 + Metal2 over a substrate tap),
 #   NMOS row (gates contacted on top, sources on Metal1 straight down to vss),
-#   channel of Metal3 tracks, one net a track (N drops on Metal2, P drops on Metal4),
+#   channel of Metal3 tracks, one net a track (NMOS drops on Metal2, PMOS drops on Metal4),
 #   three rppd bars above the tracks,
 #   PMOS row (gates contacted below, sources on Metal1 straight up to vdd) in one n-well,
-#   vdd rail (Metal1 + Metal2 over an n-well tap) at the top.
-# The MIM capacitors sit on Metal5/TopMetal1 over the clock converter's rppd bars and PMOS.
-# Steering pair XM29/XM30 at the east end, mirrored about its isrc drop, in a substrate
-# guard ring; converter pair XM7/XM8 and tail XM9 in a substrate guard ring, mirror XM5/XM6
-# in an n-well guard ring; both pairs mirrored about their centre lines.
+#   vdd rail (Metal1 + Metal2 over an n-well tap).
+# dp and dn run on Metal5 over the NMOS row. The MIM capacitors sit on Metal5/TopMetal1 over
+# the clock converter's rppd bars and PMOS, at the west end.
+# Steering pair XM29/XM30 at the east end, mirrored about its isrc gap, in a substrate guard
+# ring; converter pair XM7/XM8 mirrored about its centre line, with the tail XM9, in a
+# substrate guard ring; the mirror XM5/XM6 interdigitated above the pair in an n-well ring.
 # Sizes: each device's total w, l and ng sit on its own line below (w is the total, the
 # drawn finger is w/ng), as in xschem/dac_switch.sch.
 
@@ -54,14 +55,13 @@ proc stack {lo hi x y} {
 set YN    1.60                  ;# NMOS diffusion bottom
 set Y0    4.95                  ;# first track
 set TP    0.51                  ;# track pitch (one finger pitch, see the steering pair)
-set NTRK  14                    ;# tracks
+set NTRK  15                    ;# tracks
 set YTOP_TRK [expr {$Y0 + $TP * ($NTRK - 1)}]
 set YRES  [expr {$YTOP_TRK + 0.90}]   ;# lowest rppd bar centre
 set RPITCH 1.20
 set YP    [expr {$YRES + 2 * $RPITCH + 4.0}]  ;# PMOS diffusion top
 set YVDD0 [expr {$YP + 0.50}]
 set YVDD1 [expr {$YP + 1.50}]
-set XW    0.0                   ;# west edge
 set trkw  0.22                  ;# track and drop width
 
 proc tracky {net} {
@@ -79,19 +79,26 @@ proc drop {net x {kind n}} {
 set supplies {vdd vss}
 
 # ---------------------------------------------------------------- tracks (hand assigned)
+# `DAC_SPANS=1 magic ... layout/dac_switch.tcl` prints each net's span along the cell (and
+# its PMOS and NMOS drops), from which this table was chosen; nets that share a track must
+# not overlap (checked below).
+# ckp and ckn take the top tracks at the west end; ib_sw and clock_bias (bias lines) lie beside
+# no clocked net (clock_b beside clock_bias coupled 5 fF into it)
 array set trk {
-    ckn 0  sample 0  dout 0
-    ib_sw 1  data_b 1  flop_b_out 1  dclk 1
-    ckp 2  enable_n 2
-    clock_coupled 3  tail_p 3  flop_x 3  flop_c 3  sample_late 3
-    clock_gate_p 4  data_n 4  flop_b 4  flop_out 4
-    clock_gate_n 5  flop_y 5  sample_mid 5
-    sample_three 6
-    amp_p 7  sample_two 7
+    clock_gate_n 0  sample 0  dout 0
+    clock_coupled 1  tail_p 1  flop_x 1  sample_mid 1  dclk 1
+    ib_sw 3  data_b 3  flop_b_out 3  sample_late 3
+    data_n 4  flop_b 4  flop_out 4
+    clock_gate_p 5  flop_y 5  sample_three 5
+    flop_c 6  sample_two 6
+    amp_p 7
     data 8
     clock_supply 9  mirror_p 9  flop_a 9  flop_q 9
     en 10  out_mid 10  clock_mid 10
-    clock_bias 11  clock_b 12  clock_n 13
+    clock_bias 11
+    enable_n 12  ckp 12
+    clock_b 13
+    clock_n 14  ckn 14
 }
 # the steering pair's drains leave east on tracks 1.71 um apart, the same as the distance
 # between the two drain strips, so that tp and tn see the same length of metal
@@ -100,9 +107,12 @@ set ytrk(isrc) [expr {$ytrk(tp) + 0.855}]
 set ytrk(tn)   [expr {$ytrk(tp) + 1.71}]
 
 # ---------------------------------------------------------------- devices
-# mos TYPE NAME W L NG EVEN ODD GATE TAP
-#   EVEN/ODD: nets of the even (0, 2, ..) and odd source/drain strips counted from the west;
-#   TAP: where the gate leaves for its track: S over a supply strip, W or E beside the device.
+# mos TYPE NAME W L NG EVEN ODD GATE TAP [GAP]
+#   W, L, NG: the schematic's total width, length and fingers;
+#   EVEN/ODD: nets of the even (0, 2, ..) and odd source/drain strips counted from the west,
+#   or EVEN the list of every strip's net and ODD "-";
+#   TAP: where the gate leaves for its track: S over a supply strip, W or E beside the device;
+#   GAP: diffusion to diffusion from the previous device in the row (0.8 um).
 set xN 4.0
 set xP 4.0
 set m4cols {}
@@ -341,7 +351,6 @@ mos n XM54 2    0.13 1 vss dout flop_out S
 mos n XM55 2    0.13 1 vss dout enable_n S
 mos n XM58 2    0.13 1 vss dclk sample_late S
 mos n XM59 2    0.13 1 vss dclk enable_n S
-puts "ROWS N $xN P $xP ringC $ringC0 $ringC1 ringA $ringA0 $ringA1"
 # steering pair: tp | dp | isrc  isrc | dn | tn, mirrored about the isrc gap, in its own
 # ring 1.4 um from either device, east of every other device so that no other net's drop
 # crosses tp, isrc or tn
@@ -358,8 +367,8 @@ set W [g [expr {$xN + 0.8}]]
 # ---------------------------------------------------------------- rails, wells, rings
 R m1  0 0 $W 1.0
 R m2  0 0 $W 1.0
-R psd 0 0.25 $W 0.75
-R psc 0.3 0.35 [expr {$W - 0.3}] 0.65
+R psd 0.3 0.25 [expr {$W - 0.3}] 0.75
+R psc 0.4 0.35 [expr {$W - 0.4}] 0.65
 R via1 0.3 0.4 [expr {$W - 0.3}] 0.6
 R m1  0 $YVDD0 $W $YVDD1
 R m2  0 $YVDD0 $W $YVDD1
@@ -494,10 +503,10 @@ cap XC3 6.5 $c3x $ycap    ;# 63 fF, clock_b to clock_coupled
 # top plates: XC1 and XC2 share one TopMetal1 plate (ckn)
 R m6 [expr {$c1x - 3.05}] [expr {$ycap - 3.05}] [expr {$c2x + 3.05}] [expr {$ycap + 3.05}]
 top_tab ckp $c4x [expr {$ycap - 0.5}]
-top_tab ckn [expr {($c1x + $c2x) / 2.0}] [expr {$ycap - 2.5}]
+top_tab ckn [expr {$c1x - 2.0}] [expr {$ycap - 2.5}]
 top_tab clock_b $c3x [expr {$ycap - 2.5}]
 # bottom plates
-plate_tab clock_gate_n [expr {$c1x - 2.0}]
+plate_tab clock_gate_n [expr {$c1x + 2.0}]
 plate_tab clock_gate_p [expr {$c2x + 2.0}]
 plate_tab clock_coupled [expr {$c3x + 2.0}]
 # XC4's plate to the vss rail down its own column, east of the west pins
@@ -511,14 +520,13 @@ cut 3 $x 0.5
 # ---------------------------------------------------------------- tracks and pins
 set west {en ib_sw dp dn ckp ckn}
 set east {isrc tp tn dout dclk}
-set wide {isrc tp tn}
 foreach net [lsort [array names span]] {
     set xs [lsort -real $span($net)]
     set a [expr {[lindex $xs 0] - 0.2}]
     set b [expr {[lindex $xs end] + 0.2}]
     if {$net in $west} {set a 0}
     if {$net in $east} {set b $W}
-    set hw [expr {$net in $wide ? 0.2 : 0.11}]
+    set hw 0.11   ;# tp, isrc and tn too: they carry at most 0.22 mA
     set y [tracky $net]
     R m3 $a [expr {$y - $hw}] $b [expr {$y + $hw}]
     set used($net) [list $a $b $y]
@@ -546,7 +554,7 @@ foreach n1 [array names used] {
 foreach net {dp dn} xs {0.5 1.1} {
     set y $y5($net)
     set xe [lindex [lsort -real $m5x($net)] end]
-    R m5 0 [expr {$y - 0.15}] [expr {$xe + 0.15}] [expr {$y + 0.15}]
+    R m5 0 [expr {$y - 0.11}] [expr {$xe + 0.11}] [expr {$y + 0.11}]
     R m3 0 [expr {$y - 0.11}] [expr {$xs + 0.2}] [expr {$y + 0.11}]
     stack 3 5 $xs $y
 }
@@ -561,23 +569,17 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 pin vdd m2 0 $YVDD0 1.0 $YVDD1
 pin vss m2 0 0 1.0 1.0
+# in the schematic's port order, on Metal3 at the edge
 foreach net {en ib_sw dp dn ckp ckn isrc tp tn dout dclk} {
     set y [expr {$net in {dp dn} ? $y5($net) : [tracky $net]}]
     if {$net in $west} {set x1 0; set x2 0.4} else {set x1 [expr {$W - 0.4}]; set x2 $W}
-    set hw [expr {$net in $wide ? 0.2 : 0.11}]
-    if {$net eq "en"} {
-        pin en m3 $x1 [expr {$y - $hw}] $x2 [expr {$y + $hw}]
-        pin ib_sw m3 $x1 [expr {[tracky ib_sw] - 0.11}] $x2 [expr {[tracky ib_sw] + 0.11}]
-    } elseif {$net in {dp dn}} {
-        pin $net m3 0 [expr {$y5($net) - 0.11}] 0.4 [expr {$y5($net) + 0.11}]
-    } elseif {$net ne "ib_sw"} {
-        pin $net m3 $x1 [expr {$y - $hw}] $x2 [expr {$y + $hw}]
-    }
+    set hw 0.11
+    pin $net m3 $x1 [expr {$y - $hw}] $x2 [expr {$y + $hw}]
 }
 
 puts "dac_switch: [llength $devices] transistors, W $W um, H [g $YVDD1] um"
 select top cell
-save dac_switch
+writeall force
 gds write ../dac_switch.gds
 drc on
 drc catchup

@@ -547,6 +547,39 @@ than it falls (95 ps apart at ss_1v08_m20c), and near-metastable decisions, whic
 transparent, arrive late at the flop. This is not fixed; a flop with equal rise and fall delay, and an L3 that
 is transparent only briefly, are the next steps.
 
+## dac_switch layout
+
+layout/dac_switch.tcl draws the cell in one tier (93.1 x 20.9 um): the vss rail, the NMOS row, a channel of 15
+Metal3 tracks with one net a track, three rppd bars, the PMOS row and the vdd rail. The four MIM capacitors
+sit on Metal5/TopMetal1 over the clock converter at the west end; dp and dn run on Metal5 over the NMOS row;
+the steering pair is the last device at the east end, in its own substrate ring, with tp, isrc and tn going
+straight east. XM7/XM8 stand mirrored in the substrate ring of the tail XM9, with a tap column between XM9
+and XM7 so that each of the pair is 1.4 um from a tap on both sides (XM29/XM30 likewise in theirs); XM5/XM6
+are one interdigitated row (drains A B B A A B) in an n-well ring above them. `make layout` builds it and
+adds the rppd's EXTBlock (scripts/gds_rppd.py, which also draws pSD). signoff/core.toml, drc, lvs and pex: DRC clean, LVS
+matched, 1944.4 um2, 320.2 fF of wiring. Per net: dp 8.2 fF, dn 8.2 fF, tp 2.15 fF, tn 2.20 fF, isrc 3.3 fF.
+The bias lines ib_sw and clock_bias have no clocked track beside them: clock_b beside clock_bias had coupled
+5.0 fF into it (now 0.6 fF), ckn beside ib_sw 2.1 fF, sample 2.9 fF.
+ckn's island sits under XC1's west edge (ckn 5.2 fF of wiring, its TopMetal1 plate over two bottom plates
+included, against ckp's 1.9 fF; XC4 balances the gates behind XC1 and XC2, not this 3.3 fF).
+
+Failures met:
+- rppd not seen by LVS: Magic writes no EXTBlock (111/0). The first fix grew the resistor's GatPoly, but
+  Magic writes a resistor's body as PolyRes (128/0) only, so EXTBlock covered the heads and LVS found
+  0.43 um fragments instead of three resistors. EXTBlock is now the heads and the body grown by 0.18 um, in
+  the resistor's own cell (a top-cell shape does not reach it through the hierarchy).
+- Via4 on a MIM bottom plate (MIM.i: Via4 at least 0.81 um from the MIM): each plate leaves through a
+  Metal5 tab below it, with its Via4 and Metal4 column outside that distance.
+- TopVia1 drawn 0.42 um: Magic found no room for the cut (its rule needs 0.62 um); drawn 0.64 um.
+- dp and dn on neighbouring Metal3 tracks across the cell carried 35 and 33 fF. On Metal5 lines 0.5 um
+  apart they still coupled 11 fF to each other; 2.4 um apart and 0.22 um wide, 2.2 fF, and 8.2 fF each in all.
+- The steering pair under the last PMOS output gates saved 6 um but put clock_mid's Metal4 drops over tp's
+  track: tp 3.00 fF against tn 2.78 fF. The pair went back east of every other device (2.53 and 2.47 fF).
+  The dp gate line, which runs down to its Metal5 line, ran beside tp's drain drop over 1.4 um and dn's over
+  0.7 um; with the drain vias at the strip's channel end both run about 0.6 um (0.23 and 0.21 fF).
+- A gate bar led east of a device reached within 0.09 um of the next ring's Metal1 (M1.b): 0.6 um more space.
+- XM51's 0.3 um strip carried too little Metal1 for its via (M1.d): the strip's Metal1 is widened.
+
 ## Layout: cml_latch, preamp and core
 
 Magic Tcl scripts layout/cml_latch.tcl, layout/preamp.tcl and layout/core.tcl (`make layout`), the kit's
@@ -557,15 +590,15 @@ device generators, Metal2 columns, Metal3 straps along the rows and Metal4 jumpe
 |---|---|---|---|---|
 | cml_latch | clean | 12 devices, 9 ports match | 344 um2 | 65.6 fF |
 | preamp | clean | 29 devices, 8 ports match | 923.8 um2 | 146.8 fF |
-| core | clean | 157 devices, 16 ports match | 9096.3 um2 | 975.7 fF |
+| core | clean | 157 devices, 16 ports match | 9093.6 um2 | 969.7 fF |
 
 Differential nets of the extracted core, wiring capacitance summed over the net: pre_p 18.3 and pre_n 17.8 fF,
-first_p 39.0 and first_n 40.0 fF, second_p 25.6 and second_n 25.6 fF, dp 45.2 and dn 46.2 fF (the schematic
-carried 5, 5, 5 and 20 fF estimates); ck1p 48.9, ck1n 44.3, ck3p 34.1, ck3n 25.2 and vbn 99.9 fF; inside cml_latch qp 16.4 and qn 16.9 fF, inside preamp first_p and
+first_p 39.0 and first_n 40.0 fF, second_p 25.6 and second_n 25.6 fF, dp 45.0 and dn 46.0 fF (the schematic
+carried 5, 5, 5 and 20 fF estimates); ck1p 47.5, ck1n 44.5, ck3p 34.1, ck3n 25.2 and vbn 99.9 fF; inside cml_latch qp 16.4 and qn 16.9 fF, inside preamp first_p and
 first_n 10.3 fF each, outp and outn 9.2 fF each. cml_latch's ckn line is 1.35 fF heavier than ckp, since ckn also
 reaches XM10 at the top of the cell; every latch is the same cell, so L1's two latches and L3's two see the same
-clock lines. Plots: doc/plots/layout_cml_latch.png, layout_preamp.png, layout_core.png
-(scripts/plot_layout.py).
+clock lines. Plots: doc/plots/cml_latch_layout.png, preamp_layout.png, core_layout.png
+(`make layout-plots`).
 
 Matching as drawn: cml_latch's input pair XM1/XM2 as single fingers ABBA between XM8 and XM9, its cross pair
 XM3/XM4 and clock pair XM5/XM6 as two-finger units ABBA, dummies at each row's ends; preamp's XM15/XM16 and
@@ -596,3 +629,6 @@ Failures met while drawing, with cause and fix:
   (the core grew from 42 to 45 um in height).
 - Straps ending on a via lacked the 0.05 um end overlap (V2.c1, M3.c1, M4.c1): every strap runs 0.05 um past
   its last via, and short straps are stretched to the Metal3 and Metal4 area rule.
+- dac_switch, drawn on its own branch, moved its clock and ib_sw pins and its height between two merges, and
+  the core's LVS lost ck1p, ck1n and ib_sw. core.tcl now reads dac_switch's size and pin places from the
+  cell's own labels.

@@ -68,7 +68,7 @@ proc label_pin {name layer x1 y1 x2 y2} {
 }
 
 # ---- placement (um); cell pins in their own coordinates are noted beside ----
-set Yc 7.0                    ;# cells stand on the bus
+set Yc 9.4                    ;# cells stand on the bus
 set HL 17.2                   ;# cml_latch height
 set Ya [expr {$Yc+$HL+0.6}]   ;# upper latch of a pair
 set xP  0.0                   ;# preamp 31 x 29.8
@@ -116,20 +116,29 @@ foreach {x0 xs} [list [expr {$xL1+20.0}] 57.8 [expr {$xL3+20.0}] 103.4] {
     rect metal1 $x0 $Ya [expr {$xs+0.8}] [expr {$Ya+1.0}]
 }
 
-# ---- bus under the cells: Metal3 lines, 0.4 um wide ----
-set yb(vbn)    6.2
-set yb(ck1p)   5.4
-set yb(ck1n)   4.6
-set yb(ck3p)   3.8
-set yb(ck3n)   3.0
+# ---- bus under the cells: Metal3 lines, 0.4 um wide; each clock pair of equal length between
+# two vss shields, so that ck1p and ck1n (ck3p and ck3n) see the same neighbours ----
+set yb(vbn)    8.6
+set yb(ck1p)   7.0
+set yb(ck1n)   6.2
+set yb(ck3p)   4.6
+set yb(ck3n)   3.8
 set yb(ib_cmp) 2.2
 set yb(ib_sw)  1.4
 set yb(en)     0.6
 set xend(vbn)    [expr {$xL3+$lvbn+0.3}]
-set xend(ck1p)   106.4
+set xend(ck1p)   107.0
 set xend(ck1n)   107.0
 set xend(ck3p)   [expr {$xL3+$lckn+0.3}]
-set xend(ck3n)   [expr {$xL3+$lckp+0.3}]
+set xend(ck3n)   [expr {$xL3+$lckn+0.3}]
+foreach {y x1} [list 3.0 [expr {$xL3+$lckn+0.5}] 5.4 107.2 7.8 107.2] {
+    rect metal3 0 [expr {$y-0.15}] $x1 [expr {$y+0.15}]
+    for {set x 1.0} {$x < $x1-0.5} {set x [expr {$x+6.0}]} {
+        rect metal2 [expr {$x-0.15}] [expr {$y-0.3}] [expr {$x+0.15}] [expr {$y+0.3}]
+        cut via1 $x $y
+        cut via2 $x $y
+    }
+}
 set xend(ib_cmp) 6.2
 set xend(ib_sw)  107.6
 set xend(en)     108.2

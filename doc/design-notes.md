@@ -590,11 +590,11 @@ device generators, Metal2 columns, Metal3 straps along the rows and Metal4 jumpe
 |---|---|---|---|---|
 | cml_latch | clean | 12 devices, 9 ports match | 344 um2 | 65.6 fF |
 | preamp | clean | 29 devices, 8 ports match | 923.8 um2 | 146.8 fF |
-| core | clean | 157 devices, 16 ports match | 9093.6 um2 | 969.7 fF |
+| core | clean | 157 devices, 16 ports match | 9578.6 um2 | 997.2 fF |
 
 Differential nets of the extracted core, wiring capacitance summed over the net: pre_p 18.3 and pre_n 17.8 fF,
 first_p 39.0 and first_n 40.0 fF, second_p 25.6 and second_n 25.6 fF, dp 45.0 and dn 46.0 fF (the schematic
-carried 5, 5, 5 and 20 fF estimates); ck1p 47.5, ck1n 44.5, ck3p 34.1, ck3n 25.2 and vbn 99.9 fF; inside cml_latch qp 16.4 and qn 16.9 fF, inside preamp first_p and
+carried 5, 5, 5 and 20 fF estimates); ck1p 48.3, ck1n 44.5, ck3p 33.5, ck3n 30.9 and vbn 98.9 fF; inside cml_latch qp 16.4 and qn 16.9 fF, inside preamp first_p and
 first_n 10.3 fF each, outp and outn 9.2 fF each. cml_latch's ckn line is 1.35 fF heavier than ckp, since ckn also
 reaches XM10 at the top of the cell; every latch is the same cell, so L1's two latches and L3's two see the same
 clock lines. Plots: doc/plots/cml_latch_layout.png, preamp_layout.png, core_layout.png
@@ -627,6 +627,10 @@ Failures met while drawing, with cause and fix:
 - The core's supplies carry about 8.4 mA, more than a 1 um Metal1 rail should: vss is a Metal1 plate under the
   clock bus (8 um with the cells' rails), and vdd a 4 um Metal1 band with Metal2 over it above the cells
   (the core grew from 42 to 45 um in height).
+- ck3p read 34.1 fF against ck3n's 25.2 fF: on the bus ck3p ran between two clock lines and ck3n beside the short
+  ib_cmp line, and 5.4 um longer. Each clock pair now runs at one length between two vss shields (47.4 um high);
+  ck3p 33.5 and ck3n 30.9 fF, ck1p 48.3 and ck1n 44.5 fF, the rest being the cells' own: cml_latch's ckn reaches
+  XM10 (1.35 fF more than ckp), and dac_switch's ckn pin, which takes ck1p, carries 3.3 fF more than its ckp.
 - Straps ending on a via lacked the 0.05 um end overlap (V2.c1, M3.c1, M4.c1): every strap runs 0.05 um past
   its last via, and short straps are stretched to the Metal3 and Metal4 area rule.
 - dac_switch, drawn on its own branch, moved its clock and ib_sw pins and its height between two merges, and

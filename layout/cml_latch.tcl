@@ -34,7 +34,7 @@ set rl   [makecell rppd w 1 l 2.75 bar 0 guard 0 doports 0]              ;# R1, 
 set dum  [makecell sg13_lv_nmos w 2 l 0.13 nf 1 viasrc 0 viadrn 0 viagate 0 {*}$nfin] ;# dummy finger, all vss
 load $cellname
 
-# ---- small drawing helpers (um) ----
+# ---- drawing procedures (um) ----
 proc f {v} { return [format %.3f $v] }
 proc rect {layer x1 y1 x2 y2} {
     box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um

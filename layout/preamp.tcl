@@ -56,7 +56,7 @@ set rl   [makecell rppd w 1 l 3.1 bar 0 guard 0 doports 0]                   ;# 
 set c1   [makecell cap_cmim w 10 l 10]                                       ;# C1 cap_cmim 10x10 um
 load $cellname
 
-# ---- small drawing helpers (um) ----
+# ---- drawing procedures (um) ----
 proc f {v} { return [format %.3f $v] }
 proc rect {layer x1 y1 x2 y2} {
     box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um

@@ -10,6 +10,7 @@
 #   vdd rail (Metal1 + Metal2 over an n-well tap).
 # dp and dn run on Metal5 over the NMOS row. The MIM capacitors sit on Metal5/TopMetal1 over
 # the clock converter's rppd bars and PMOS, at the west end.
+# Clock converter in a substrate ring and an n-well ring.
 # Steering pair XM29/XM30 at the east end, mirrored about its isrc gap, in a substrate guard
 # ring; converter pair XM7/XM8 mirrored about its centre line, with the tail XM9, in a
 # substrate guard ring; the mirror XM5/XM6 interdigitated above the pair in an n-well ring.
@@ -266,7 +267,11 @@ proc skip {d} {
 # The PMOS and NMOS rows advance on their own; `sync` lines them up where a ring or the
 # steering pair needs it.
 # clock converter: M72/M70 bias diode and its switch, M68/M69 push-pull, M74 header,
-# M36/M37 self-biased inverter, M38/M39 buffer to sample
+# M36/M37 self-biased inverter, M38/M39 buffer to sample; its AC-coupled gates in a
+# substrate ring and an n-well ring of their own
+set ringD0 3.9
+set xN [expr {$ringD0 + 0.3}]
+set xP [expr {$ringD0 + 0.3}]
 mos p XM72 0.5  0.13 1 vdd clock_bias en S
 mos p XM70 4    0.13 2 vdd clock_bias clock_bias S
 mos p XM68 4    0.13 2 vdd clock_b clock_gate_p S
@@ -279,6 +284,10 @@ mos n XM73 0.5  0.13 1 vss clock_b enable_n S
 mos n XM37 2    0.13 1 vss clock_n clock_coupled S
 mos n XM75 0.5  0.13 1 vss clock_n enable_n S
 mos n XM39 2    0.13 1 vss sample clock_n S
+set ringDn [expr {$xN + 0.9}]
+set ringDp [expr {$xP + 0.9}]
+set xN [expr {$ringDn + 0.4}]
+set xP [expr {$ringDp + 0.4}]
 # enable inverter and the ib_sw mirror
 mos p XM1  1    0.13 1 vdd enable_n en S
 mos n XM2  0.5  0.13 1 vss enable_n en S
@@ -411,6 +420,8 @@ foreach {a b c d} [list $xsep 0.25 [expr {$xsep + 0.3}] 4.45] {
     R psc [expr {$a + 0.07}] 0.9 [expr {$c - 0.07}] 4.38
 }
 ringP $ringC0 $ringC1
+ringN $ringD0 $ringDn
+ringP $ringD0 $ringDp
 ringN $ringB0 $ringB1
 
 # ---------------------------------------------------------------- rppd bars above the tracks

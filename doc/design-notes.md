@@ -549,15 +549,16 @@ is transparent only briefly, are the next steps.
 
 ## dac_switch layout
 
-layout/dac_switch.tcl draws the cell in one tier (93.1 x 20.9 um): the vss rail, the NMOS row, a channel of 15
+layout/dac_switch.tcl draws the cell in one tier (94.6 x 20.9 um): the vss rail, the NMOS row, a channel of 15
 Metal3 tracks with one net a track, three rppd bars, the PMOS row and the vdd rail. The four MIM capacitors
 sit on Metal5/TopMetal1 over the clock converter at the west end; dp and dn run on Metal5 over the NMOS row;
 the steering pair is the last device at the east end, in its own substrate ring, with tp, isrc and tn going
 straight east. XM7/XM8 stand mirrored in the substrate ring of the tail XM9, with a tap column between XM9
 and XM7 so that each of the pair is 1.4 um from a tap on both sides (XM29/XM30 likewise in theirs); XM5/XM6
-are one interdigitated row (drains A B B A A B) in an n-well ring above them. `make layout` builds it and
+are one interdigitated row (drains A B B A A B) in an n-well ring above them. The clock converter, whose
+gates are AC-coupled, has a substrate ring and an n-well ring of its own. `make layout` builds it and
 adds the rppd's EXTBlock (scripts/gds_extblock.py). signoff/core.toml, drc, lvs and pex: DRC clean, LVS
-matched, 1944.4 um2, 320.2 fF of wiring. Per net: dp 8.2 fF, dn 8.2 fF, tp 2.15 fF, tn 2.20 fF, isrc 3.3 fF.
+matched, 1975.8 um2, 324.0 fF of wiring. Per net: dp 8.3 fF, dn 8.3 fF, tp 2.15 fF, tn 2.20 fF, isrc 3.3 fF.
 The bias lines ib_sw and clock_bias have no clocked track beside them: clock_b beside clock_bias had coupled
 5.0 fF into it (now 0.6 fF), ckn beside ib_sw 2.1 fF, sample 2.9 fF.
 ckn's island sits under XC1's west edge (ckn 5.2 fF of wiring, its TopMetal1 plate over two bottom plates

@@ -18,7 +18,7 @@ cd build/layout
 file delete -force $cellname.gds
 gds readonly true
 foreach c {preamp cml_latch dac_switch} { gds read $c.gds }
-# dac_switch is drawn on another branch: its size and pins are read from its own labels
+# dac_switch's size and pin places are read from its own labels, so that its script may move them
 load dac_switch
 box values 0 0 0 0
 foreach n {dp dn ckp ckn en ib_sw isrc tp tn dout dclk vdd} {

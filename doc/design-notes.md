@@ -559,3 +559,94 @@ sits under a one-sixteenth replica of the stack (an eighth of one input device o
 degeneration, a switch at vdd), so its drain follows the tail's: the ratio reads 16.33 to 16.81 at the five
 corners, and the loop bench at ss_1v08_m20c gives a wake-up of 119.9 ns with the transconductor settled at
 67.9 ns (schematic, run /work/runs/loop_ssm20_gmref at the old trim).
+
+## dac_switch layout
+
+layout/dac_switch.tcl draws the cell in one tier (94.6 x 20.9 um): the vss rail, the NMOS row, a channel of 15
+Metal3 tracks with one net a track, three rppd bars, the PMOS row and the vdd rail. The four MIM capacitors
+sit on Metal5/TopMetal1 over the clock converter at the west end; dp and dn run on Metal5 over the NMOS row;
+the steering pair is the last device at the east end, in its own substrate ring, with tp, isrc and tn going
+straight east. XM7/XM8 stand mirrored in the substrate ring of the tail XM9, with a tap column between XM9
+and XM7 so that each of the pair is 1.4 um from a tap on both sides (XM29/XM30 likewise in theirs); XM5/XM6
+are one interdigitated row (drains A B B A A B) in an n-well ring above them. The clock converter, whose
+gates are AC-coupled, has a substrate ring and an n-well ring of its own. `make layout` builds it and
+adds the rppd's EXTBlock (scripts/gds_rppd.py, which also draws pSD). signoff/core.toml, drc, lvs and pex: DRC clean, LVS
+matched, 1975.8 um2, 324.0 fF of wiring. Per net: dp 8.3 fF, dn 8.3 fF, tp 2.15 fF, tn 2.20 fF, isrc 3.3 fF.
+The bias lines ib_sw and clock_bias have no clocked track beside them: clock_b beside clock_bias had coupled
+5.0 fF into it (now 0.6 fF), ckn beside ib_sw 2.1 fF, sample 2.9 fF.
+ckn's island sits under XC1's west edge (ckn 5.2 fF of wiring, its TopMetal1 plate over two bottom plates
+included, against ckp's 1.9 fF; XC4 balances the gates behind XC1 and XC2, not this 3.3 fF).
+
+Failures met:
+- rppd not seen by LVS: Magic writes no EXTBlock (111/0). The first fix grew the resistor's GatPoly, but
+  Magic writes a resistor's body as PolyRes (128/0) only, so EXTBlock covered the heads and LVS found
+  0.43 um fragments instead of three resistors. EXTBlock is now the heads and the body grown by 0.18 um, in
+  the resistor's own cell (a top-cell shape does not reach it through the hierarchy).
+- Via4 on a MIM bottom plate (MIM.i: Via4 at least 0.81 um from the MIM): each plate leaves through a
+  Metal5 tab below it, with its Via4 and Metal4 column outside that distance.
+- TopVia1 drawn 0.42 um: Magic found no room for the cut (its rule needs 0.62 um); drawn 0.64 um.
+- dp and dn on neighbouring Metal3 tracks across the cell carried 35 and 33 fF. On Metal5 lines 0.5 um
+  apart they still coupled 11 fF to each other; 2.4 um apart and 0.22 um wide, 2.2 fF, and 8.2 fF each in all.
+- The steering pair under the last PMOS output gates saved 6 um but put clock_mid's Metal4 drops over tp's
+  track: tp 3.00 fF against tn 2.78 fF. The pair went back east of every other device (2.53 and 2.47 fF).
+  The dp gate line, which runs down to its Metal5 line, ran beside tp's drain drop over 1.4 um and dn's over
+  0.7 um; with the drain vias at the strip's channel end both run about 0.6 um (0.23 and 0.21 fF).
+- A gate bar led east of a device reached within 0.09 um of the next ring's Metal1 (M1.b): 0.6 um more space.
+- XM51's 0.3 um strip carried too little Metal1 for its via (M1.d): the strip's Metal1 is widened.
+
+## Layout: cml_latch, preamp and core
+
+Magic Tcl scripts layout/cml_latch.tcl, layout/preamp.tcl and layout/core.tcl (`make layout`), the kit's
+device generators, Metal2 columns, Metal3 straps along the rows and Metal4 jumpers across them.
+`signoff run signoff/core.toml --only drc,lvs,pex`:
+
+| cell | DRC | LVS | area | wiring |
+|---|---|---|---|---|
+| cml_latch | clean | 12 devices, 9 ports match | 344 um2 | 65.6 fF |
+| preamp | clean | 29 devices, 8 ports match | 923.8 um2 | 146.8 fF |
+| core | clean | 157 devices, 16 ports match | 9649.7 um2 | 1001.4 fF |
+
+Differential nets of the extracted core, wiring capacitance summed over the net: pre_p 18.3 and pre_n 17.8 fF,
+first_p 39.0 and first_n 40.0 fF, second_p 25.6 and second_n 25.6 fF, dp 45.1 and dn 46.2 fF (the schematic
+carried 5, 5, 5 and 20 fF estimates); ck1p 48.3, ck1n 44.5, ck3p 33.5, ck3n 30.9 and vbn 98.9 fF; inside cml_latch qp 16.4 and qn 16.9 fF, inside preamp first_p and
+first_n 10.3 fF each, outp and outn 9.2 fF each. cml_latch's ckn line is 1.35 fF heavier than ckp, since ckn also
+reaches XM10 at the top of the cell; every latch is the same cell, so L1's two latches and L3's two see the same
+clock lines. Plots: doc/plots/cml_latch_layout.png, preamp_layout.png, core_layout.png
+(`make layout-plots`).
+
+Matching as drawn: cml_latch's input pair XM1/XM2 as single fingers ABBA between XM8 and XM9, its cross pair
+XM3/XM4 and clock pair XM5/XM6 as two-finger units ABBA, dummies at each row's ends; preamp's XM15/XM16 and
+XM24/XM25 as two-finger units ABBA with dummies. XM17 and XM26 are split into two rows of equal halves (parallel
+fingers, which LVS merges). R2 (32 um) is two 16 um halves in series, one rppd each: the extracted netlist carries
+two more rppd heads, 2 x 70 ohm on 16.9 kohm, which moves swing_reference by about +2 mV (the swing target 0.36
+vdd by 0.5% of itself).
+
+Failures met while drawing, with cause and fix:
+- LVS saw no rppd: Magic's IHP output draws PolyRes and SalBlock but neither pSD nor EXTBlock over an rppd, and
+  Magic reading the GDS back needs both to find the resistor. scripts/gds_rppd.py draws pSD and EXTBlock over the
+  resistor's poly grown by 0.18 um, as the kit's own rppd PCell does; `make layout` runs it on every GDS.
+- Rebuilt cells with doubled shapes: `load` read the .mag saved by the run before, and the script painted over it.
+  Each script deletes its own .mag and GDS first.
+- Via2 on the gate bar of a 0.3 um multi-finger device lacked its Metal2 overlap (V2.c1): the generator's bar has
+  notches between the contact pads. Via2 sits on a gate, and Metal2 is drawn over the bar where a via lands.
+- w=0.5 um single fingers (preamp XM5, XM8): the generator's gate via1 stands under 0.21 um from the
+  source and drain via1 (V1.b). Their source and drain vias are left off (viasrc 0 viadrn 0) and the drain is
+  taken on Metal1 to a via1 beside the device.
+- preamp XM3 (w=0.15 um, l=4 um): the generator's gate contact Metal1 ends 0.13 um from the source and drain
+  Metal1 (M1.b). Drawn with gate_to_diffcont 0.3, which moves the diffusion contacts 0.11 um outwards; w and l are
+  unchanged.
+- Single-finger gate pads on Metal2 under the area rule (M2.d): the pads are widened to 0.6 um.
+- preamp: the upper tail row stood under 0.33 um from the p-tap bar above it (pSD.j), and the PMOS gates under
+  0.33 um from the n-tap bar (pSD.i): the tail row moved 0.5 um down and the n-tap bar 0.2 um up.
+- The core's supplies carry about 8.4 mA, more than a 1 um Metal1 rail should: vss is a Metal1 plate under the
+  clock bus (8 um with the cells' rails), and vdd a 4 um Metal1 band with Metal2 over it above the cells
+  (the core grew from 42 to 45 um in height).
+- ck3p read 34.1 fF against ck3n's 25.2 fF: on the bus ck3p ran between two clock lines and ck3n beside the short
+  ib_cmp line, and 5.4 um longer. Each clock pair now runs at one length between two vss shields (47.4 um high);
+  ck3p 33.5 and ck3n 30.9 fF, ck1p 48.3 and ck1n 44.5 fF, the rest being the cells' own: cml_latch's ckn reaches
+  XM10 (1.35 fF more than ckp), and dac_switch's ckn pin, which takes ck1p, carries 3.3 fF more than its ckp.
+- Straps ending on a via lacked the 0.05 um end overlap (V2.c1, M3.c1, M4.c1): every strap runs 0.05 um past
+  its last via, and short straps are stretched to the Metal3 and Metal4 area rule.
+- dac_switch, drawn on its own branch, moved its clock and ib_sw pins and its height between two merges, and
+  the core's LVS lost ck1p, ck1n and ib_sw. core.tcl now reads dac_switch's size and pin places from the
+  cell's own labels.

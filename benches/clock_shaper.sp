@@ -5,7 +5,6 @@ clock_shaper: ck1 and ck3 timing and levels, clk_seq run, stop and restart, supp
 .include ../build/xschem/preamp.spice
 .include ../build/xschem/cml_latch.spice
 .include ../build/xschem/dac_switch.spice
-.include ../spice/core.spice
 
 .param vdd=1.2
 .param sine_amplitude=0.4 f_clock=3.256e9

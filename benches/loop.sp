@@ -1,6 +1,5 @@
 kresa whole loop: wake-up, replica at 806 MHz, applied level and power
 .include ../spice/kresa.spice
-.include ../spice/core.spice
 .include ../spice/sequencer.spice
 .include ../spice/inductor.spice
 .include ../trim/trim.spice

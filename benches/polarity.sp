@@ -1,6 +1,5 @@
 polarity: a decision steers the dac sink to the tank node that the comparator found higher
 
-.include ../spice/core.spice
 .include ../spice/inductor.spice
 
 .param vdd=1.2 corner_index=0

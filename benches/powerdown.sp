@@ -1,6 +1,5 @@
 kresa power-down supply current with clock and dac sine running
 .include ../spice/kresa.spice
-.include ../spice/core.spice
 .include ../spice/sequencer.spice
 .include ../spice/inductor.spice
 .include ../trim/trim.spice

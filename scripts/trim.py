@@ -56,7 +56,6 @@ def phase_deck(phase, input_phase, vdd):
     return f"""dac_sin phase trial
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
-.include {ROOT}/spice/core.spice
 .include {ROOT}/spice/inductor.spice
 .param f_clock=3.256e9 clock_amplitude=0.4 dac_amplitude=0.3
 vvdd vdd 0 {vdd}

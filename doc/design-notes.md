@@ -650,3 +650,15 @@ Failures met while drawing, with cause and fix:
 - dac_switch, drawn on its own branch, moved its clock and ib_sw pins and its height between two merges, and
   the core's LVS lost ck1p, ck1n and ib_sw. core.tcl now reads dac_switch's size and pin places from the
   cell's own labels.
+
+## Loop bench on the extracted core
+
+The loop bench reads the DAC current at the steering pair, the two devices that switch isrc into tp and tn.
+The extraction renumbers devices (x401 and x19 in the first drawn core), so a fixed probe no longer reaches
+them. The current at the DAC source's side of isrc cannot stand in: in a loop run at ss_1v08_m20c the pass
+device's current less the clear device's has the steering pair's mean (39.1 uA) but differs from it by 35 uA
+rms, because isrc swings about 0.25 V at every switching and its capacitance carries that charge (run
+/work/runs/probe_tt, schematic core). The loop bench is therefore a Tcl command (scripts/loop_bench.tcl) that
+finds the pair in the netlist that runs by its nets (gate on dp or dn, channel between isrc and tp or tn), puts
+their names into benches/loop.sp, runs ngspice and then the same measurement script. On the schematic it finds
+xswitch.xm29 and xswitch.xm30, as the deck named them before.

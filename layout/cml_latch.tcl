@@ -68,8 +68,11 @@ set Y0  14.0          ;# loads
 set Ytop 17.2         ;# top of vdd rail
 set sd  0.255         ;# half finger pitch, l=0.13u
 set gy  1.22          ;# gate contacts above and below a row
-set yqn 0.615         ;# strap levels in a row, relative to its centre
-set yqp 0.205
+set yqp 0.6           ;# row 1 strap levels, relative to its centre: qp over the dp side,
+set ysrc 0.0          ;#   the sources (track, hold) between, qn over the dn side, so that
+set yqn -0.6          ;#   qp and qn are 1 um apart with a quiet strap between them
+set y2t 0.615         ;# row 2 strap levels: track, hold, tail
+set y2h 0.205
 set ylo -0.41
 
 # ---- supply rails and p-tap ring ----
@@ -108,14 +111,14 @@ foreach x [list $p7 $p10] { cut via2 [expr {$x-$sd}] [expr {$Y1+$gy}]; cut via2 
 hstrap [expr {$p7-0.66}] [expr {$p10+0.66}] [expr {$Y1-$gy}]
 foreach x [list $p8 $p9] { cut via2 [expr {$x-$sd}] [expr {$Y1-$gy}]; cut via2 [expr {$x+$sd}] [expr {$Y1-$gy}] }
 # source and drain straps
-hstrap 0 $W [expr {$Y1+$yqn}]
+hstrap [expr {$p2-$sd-0.15}] $W [expr {$Y1+$yqn}]
 foreach x [list [expr {$p2-$sd}] [expr {$p5+$sd}] [expr {$p6-$sd}] [expr {$p6+$sd}] $p7 $p10] { cut via2 $x [expr {$Y1+$yqn}] }
-hstrap 0 $W [expr {$Y1+$yqp}]
+hstrap [expr {$p1-$sd-0.15}] $W [expr {$Y1+$yqp}]
 foreach x [list [expr {$p1-$sd}] [expr {$p1+$sd}] [expr {$p3+$sd}] [expr {$p4-$sd}] $p8 $p9] { cut via2 $x [expr {$Y1+$yqp}] }
-hstrap [expr {$p2+$sd-0.15}] [expr {$p5-$sd+0.15}] [expr {$Y1+$ylo}]
-foreach x [list [expr {$p2+$sd}] [expr {$p3-$sd}] [expr {$p4+$sd}] [expr {$p5-$sd}]] { cut via2 $x [expr {$Y1+$ylo}] }
-hstrap [expr {$p7-0.66}] [expr {$p10+0.66}] [expr {$Y1+$ylo}]
-foreach x [list $p7 $p8 $p9 $p10] { cut via2 [expr {$x-0.51}] [expr {$Y1+$ylo}]; cut via2 [expr {$x+0.51}] [expr {$Y1+$ylo}] }
+hstrap [expr {$p2+$sd-0.15}] [expr {$p5-$sd+0.15}] [expr {$Y1+$ysrc}]
+foreach x [list [expr {$p2+$sd}] [expr {$p3-$sd}] [expr {$p4+$sd}] [expr {$p5-$sd}]] { cut via2 $x [expr {$Y1+$ysrc}] }
+hstrap [expr {$p7-0.66}] [expr {$p10+0.66}] [expr {$Y1+$ysrc}]
+foreach x [list $p7 $p8 $p9 $p10] { cut via2 [expr {$x-0.51}] [expr {$Y1+$ysrc}]; cut via2 [expr {$x+0.51}] [expr {$Y1+$ysrc}] }
 
 # ---- row 2: clock pair ----
 set q [list 6.25 7.6 9.2 10.8 12.4 13.75]
@@ -132,10 +135,10 @@ foreach x [list $q1 $q4] { cut via2 [expr {$x-$sd}] [expr {$Y2+$gy}]; cut via2 [
 hstrap [expr {$q1-0.51}] [expr {$q4+0.51}] [expr {$Y2-$gy}]
 foreach x [list $q2 $q3] { cut via2 [expr {$x-$sd}] [expr {$Y2-$gy}]; cut via2 [expr {$x+$sd}] [expr {$Y2-$gy}] }
 # track (XM5 drains), hold (XM6 drains), tail (all outer columns)
-hstrap [expr {$q1-0.15}] [expr {$q4+0.15}] [expr {$Y2+$yqn}]
-foreach x [list $q1 $q4] { cut via2 $x [expr {$Y2+$yqn}] }
-hstrap [expr {$q2-0.15}] [expr {$q3+0.15}] [expr {$Y2+$yqp}]
-foreach x [list $q2 $q3] { cut via2 $x [expr {$Y2+$yqp}] }
+hstrap [expr {$q1-0.15}] [expr {$q4+0.15}] [expr {$Y2+$y2t}]
+foreach x [list $q1 $q4] { cut via2 $x [expr {$Y2+$y2t}] }
+hstrap [expr {$q2-0.15}] [expr {$q3+0.15}] [expr {$Y2+$y2h}]
+foreach x [list $q2 $q3] { cut via2 $x [expr {$Y2+$y2h}] }
 hstrap [expr {$q1-0.66}] [expr {$q4+0.66}] [expr {$Y2+$ylo}]
 foreach x [list $q1 $q2 $q3 $q4] { cut via2 [expr {$x-0.51}] [expr {$Y2+$ylo}]; cut via2 [expr {$x+0.51}] [expr {$Y2+$ylo}] }
 
@@ -158,8 +161,8 @@ hstrap [expr {$cx-0.5}] [expr {$cx+0.5}] [expr {$Y3+$gy}]
 cut via3 $cx [expr {$Y3+$gy}]
 
 # ---- loads: R1 (qn), R2 (qp), XM10 ----
-set xr1 7.0
-set xr2 9.0
+set xr1 9.0
+set xr2 7.0
 set xp  12.7
 place r1 $rl $xr1 $Y0
 place r2 $rl $xr2 $Y0
@@ -199,12 +202,12 @@ foreach y [list [expr {$Y1-$gy}] [expr {$Y1+$yqn}] $Y0] { cut via3 $xqn $y }
 vstrap $xqp [expr {$Y1+$yqp-0.15}] [expr {$Y0+0.15}]
 foreach y [list [expr {$Y1+$yqp}] [expr {$Y1+$gy}] $Y0] { cut via3 $xqp $y }
 # track and hold down to the clock pair
-vstrap $xtrk [expr {$Y2+$yqn-0.15}] [expr {$Y1+$ylo+0.15}]
-cut via3 $xtrk [expr {$Y2+$yqn}]
-cut via3 $xtrk [expr {$Y1+$ylo}]
-vstrap $xhld [expr {$Y2+$yqp-0.15}] [expr {$Y1+$ylo+0.15}]
-cut via3 $xhld [expr {$Y2+$yqp}]
-cut via3 $xhld [expr {$Y1+$ylo}]
+vstrap $xtrk [expr {$Y2+$y2t-0.15}] [expr {$Y1+$ysrc+0.15}]
+cut via3 $xtrk [expr {$Y2+$y2t}]
+cut via3 $xtrk [expr {$Y1+$ysrc}]
+vstrap $xhld [expr {$Y2+$y2h-0.15}] [expr {$Y1+$ysrc+0.15}]
+cut via3 $xhld [expr {$Y2+$y2h}]
+cut via3 $xhld [expr {$Y1+$ysrc}]
 # tail, twice, mirrored about the axis
 foreach x [list [expr {$cx-1.2}] [expr {$cx+1.2}]] {
     vstrap $x [expr {$Y3+0.05}] [expr {$Y2+$ylo+0.15}]

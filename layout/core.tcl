@@ -90,8 +90,8 @@ place xswitch dac_switch $xD $Yc
 # latch pins (cell coordinates)
 set ldp 10.52
 set ldn 8.08
-set lqp 9.505
-set lqn 9.915
+set lqp 9.9
+set lqn 8.7
 set lckp 7.3
 set lckn 12.7
 set lvbn 10.0
@@ -164,9 +164,9 @@ m5line [expr {$xL3+$lckp}] $yb(ck3n) [list $yc $ya]
 m5line [expr {$xL3+$lckn}] $yb(ck3p) [list $yc $ya]
 m5line [expr {$xL3+$lvbn}] $yb(vbn) [list $yc $ya]
 
-# ---- preamp to L1: pre_p (outp 17.005) to dp, pre_n (outn 17.415) to dn ----
-set yo [expr {$Yc+17.005}]
-set yn [expr {$Yc+17.415}]
+# ---- preamp to L1: pre_p (outp 17.4) to dp, pre_n (outn 16.2) to dn ----
+set yo [expr {$Yc+17.4}]   ;# preamp outp
+set yn [expr {$Yc+16.2}]   ;# preamp outn
 hstrap 30.4 32.55 $yo
 jump 32.4 [expr {$Yc+$ldp}] [expr {$Ya+$ldp}]
 cut via3 32.4 $yo

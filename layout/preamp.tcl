@@ -244,9 +244,11 @@ rect metal1 9.8 [expr {$YS-0.2}] 12.8 [expr {$YS+0.2}]
 rect metal1 10.9 12.2 11.2 [expr {$YS+0.2}]
 rect metal1 10.9 12.2 20.5 12.5
 rect metal1 20.1 7.9 20.5 [expr {$YS-1.0}]
-set yqn [expr {$YS+0.615}]
-set yqp [expr {$YS+0.205}]
-set ysr [expr {$YS-0.41}]
+# outputs 1 um apart with the tail strap between: the in-phase output beside its stage's
+# positive gate strap (first_p by inp, outp by first_p), the other beside the negative one
+set yqp [expr {$YS+0.6}]
+set ysr [expr {$YS+0.0}]
+set yqn [expr {$YS-0.6}]
 set ygt [expr {$YS+$gy}]
 set ygb [expr {$YS-$gy}]
 # first stage: inp on top (XM15), inn below (XM16)
@@ -265,9 +267,9 @@ hstrap 10.45 19.55 $ygt
 foreach x {14.15 18.95} { cut via2 [expr {$x-0.255}] $ygt; cut via2 [expr {$x+0.255}] $ygt }
 hstrap 11.25 17.95 $ygb
 foreach x {15.75 17.35} { cut via2 [expr {$x-0.255}] $ygb; cut via2 [expr {$x+0.255}] $ygb }
-hstrap 12.3 $W $yqn
+hstrap 14.0 $W $yqn
 foreach x {14.15 18.95} { cut via2 $x $yqn }              ;# outn
-hstrap 12.3 $W $yqp
+hstrap 15.6 $W $yqp
 foreach x {15.75 17.35} { cut via2 $x $yqp }              ;# outp
 hstrap 13.49 21.65 $ysr
 foreach x {14.15 15.75 17.35 18.95} { cut via2 [expr {$x-0.51}] $ysr; cut via2 [expr {$x+0.51}] $ysr }  ;# second_tail

@@ -47,3 +47,56 @@ most of its track half period and starts its hold at -35 mV: it is not L1's own 
 the input through the preamplifier into L1 that loses the decision. ck1 is 0.30 V per side there (0.663 to
 0.968 V), so XM10 (gate at 0.663 V, outputs near 0.85 V) does not conduct at all at this corner.
 
+## 2. Preamplifier outputs apart (commit 7f824ab)
+
+The same arrangement in the preamplifier's two stages (in-phase output beside its stage's positive gate strap,
+the other beside the negative one, the tail strap between), its output straps starting at their first via:
+pre_p 13.8, pre_n 15.0 fF (2.6 between them). Run /work/runs/cs/a2_ss_1v08_m20c:
+
+| corner | decision | hysteresis | preamp delay | switching | loop delay |
+|---|---|---|---|---|---|
+| ss_1v08_m20c | -248.9 mV | 3.6 mV | 87 ps | 512 ps | 0.841 T |
+
+## 3. Netlist trials: what to draw next (ss_1v08_m20c)
+
+Each on the extraction of step 1 or 2, devices multiplied with m (all of a role in the named latches), wiring
+unchanged; runs /work/runs/cs/exp/NAME.
+
+| trial | change | decision | hysteresis | loop delay |
+|---|---|---|---|---|
+| ss_L1x2 | L1 every device x2 | -284.1 mV | 4.2 mV | 1.117 T |
+| x1_clk2 | L1 clock pair x2 | -303.3 mV | 4.8 mV | 0.792 T |
+| x2_i15 | L1 load, tail, cross pair x1.5 | -197.8 mV | 2.4 mV | 0.862 T |
+| x3_p2_15 | preamplifier second stage x1.5 | -263.8 mV | 3.0 mV | 0.846 T |
+| x4 | L1 x1.5 with its data pair, second stage x1.5 | -145.4 mV | 2.4 mV | 0.850 T |
+| x6 | L1 L2 L3: load, tail, cross pair x1.5 | -76.5 mV | 1.8 mV | 0.796 T |
+| x7 | L1 L2 L3: load, tail, cross pair x2 | +21.4 mV | 1.2 mV | 0.761 T |
+| x9 | x7 and every data pair x1.5 | +15.0 mV | 1.2 mV | 0.738 T |
+| x10 | x7 and preamplifier second stage x2, first stage load and tail x1.5 | +22.5 mV | 1.2 mV | 0.737 T |
+| x11 | x7 with L1 x3 | +26.7 mV | 1.2 mV | 0.827 T |
+
+More current on a lower load, at the same swing and loop gain, helps in every latch; a wider clock pair, a
+wider data pair or a faster preamplifier does not (the clock pairs and data pairs load ck1, ck3 and the
+preamplifier, and a faster preamplifier alone moves only the loop delay).
+
+## 4. Latches at twice the current
+
+cml_latch: loads rppd 2 um by 2.75 um (half the resistance), tail 96 um (ng 24, 4 um fingers), cross pair
+16 um each (four two-finger units each, ABBAABBA); data pair, clock pair and XM10 unchanged. The swing loop's
+replica needs no change: its load is now 16 latch loads and its tail 1/16 of a latch tail, the same ratio.
+The cell grew from 20 x 17.2 to 26.4 x 19.2 um and its wiring with it: qp 18.1, qn 18.2 fF (3.8 between
+them), hold 18.7, tail 28.4 fF. Core: first_p 41.6, first_n 42.4 (9.3); second_p 26.5, second_n 27.0 (5.9);
+dp 48.4, dn 48.7 (11.6); pre_p 14.1, pre_n 15.0 (2.8). Runs /work/runs/cs/a3_*.
+
+| corner | decision | hysteresis | preamp delay | switching | loop delay |
+|---|---|---|---|---|---|
+| tt_1v20_27c | +63.1 mV | 1.2 mV | 82 ps | 266 ps | 0.825 T |
+| ss_1v08_m20c | -41.2 mV | 1.8 mV | 88 ps | 398 ps | 0.797 T |
+
+Waveforms at ss_1v08_m20c (/work/runs/cs/exp/wav_a3ss): the tank-like source steps 15 ps after an L1 edge;
+the input at the pins crosses zero 95 ps later (1.5 kohm on about 25 fF), the preamplifier's output 83 ps
+after that, 190 ps after the edge; L1 starts its hold at -16.8 mV for a preamplifier output of +6.3 mV and,
+with ck1 only 0.31 V per side, keeps following its input during the hold rather than regenerating: +1 mV
+150 ps after the edge. Firm decisions reach only about 195 mV at 307 ps (about 300 mV in step 1).
+Netlist trials on this extraction: L3 back at its old current -94.7 mV (y1), L2 and L3 back -199.8 mV (y2).
+

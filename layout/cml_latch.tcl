@@ -1,12 +1,15 @@
 # cml_latch: CML latch of the comparator (xschem/cml_latch.sch), drawn by hand on IHP SG13G2.
 #
 # Three NMOS rows over one p-tap ring, loads on top:
-#   top    R1 R2 (rppd loads) and XM10 (PMOS shunt, own n-well ring), vdd rail above
-#   row 1  D XM8 XM1 XM2 XM2 XM1 XM9 | XM3 XM4 XM4 XM3 D : input pair and cross pair each
-#          common-centroid (ABBA) with dummies at the row ends; XM8/XM9 flank the input pair
+#   top    R2 R1 (rppd loads) and XM10 (PMOS shunt, own n-well ring), vdd rail above
+#   row 1  D XM8 XM1 XM2 XM2 XM1 XM9 | XM3 XM4 XM4 XM3 XM3 XM4 XM4 XM3 D : input pair (ABBA) and
+#          cross pair (ABBAABBA) common-centroid, dummies at the row ends; XM8/XM9 flank the input pair
 #   row 2  D XM5 XM6 XM6 XM5 D : clock pair common-centroid, ckp and ckn straps of equal length
-#   row 3  XM7 tail, 24 fingers, sources straight down to the vss rail
+#   row 3  XM7 tail, 24 fingers of 4 um, sources straight down to the vss rail
 # Wiring: M2 columns of the generators, M3 horizontal straps along each row, M4 vertical jumpers.
+# Row 1's outputs run 1 um apart, qp beside dp's gate strap and qn beside dn's, the source strap
+# between them: their wiring is most of what L1 and L3 drive (doc/design-notes.md, "The comparator
+# on the extracted core").
 # Pins: dp dn west on M3, qp qn east on M3, ckp ckn vbn south on M3, vdd vss rails on M1.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cml_latch.tcl
 

@@ -606,7 +606,10 @@ device generators, Metal2 columns, Metal3 straps along the rows and Metal4 jumpe
 | preamp | clean | 29 devices, 8 ports match | 923.8 um2 | 146.8 fF |
 | core | clean | 157 devices, 16 ports match | 9649.7 um2 | 1001.4 fF |
 
-Differential nets of the extracted core, wiring capacitance summed over the net: pre_p 18.3 and pre_n 17.8 fF,
+(First cut, commit ff9d7a0. Since the latch at twice the current, below: cml_latch 506.9 um2 and 85.4 fF,
+preamp 923.8 um2 and 142.6 fF, core 11450.9 um2 and 1127.3 fF.)
+
+Differential nets of the first cut's extracted core, wiring capacitance summed over the net: pre_p 18.3 and pre_n 17.8 fF,
 first_p 39.0 and first_n 40.0 fF, second_p 25.6 and second_n 25.6 fF, dp 45.1 and dn 46.2 fF (the schematic
 carried 5, 5, 5 and 20 fF estimates); ck1p 48.3, ck1n 44.5, ck3p 33.5, ck3n 30.9 and vbn 98.9 fF; inside cml_latch qp 16.4 and qn 16.9 fF, inside preamp first_p and
 first_n 10.3 fF each, outp and outn 9.2 fF each. cml_latch's ckn line is 1.35 fF heavier than ckp, since ckn also
@@ -650,3 +653,28 @@ Failures met while drawing, with cause and fix:
 - dac_switch, drawn on its own branch, moved its clock and ib_sw pins and its height between two merges, and
   the core's LVS lost ck1p, ck1n and ib_sw. core.tcl now reads dac_switch's size and pin places from the
   cell's own labels.
+
+### The comparator on the extracted core
+
+Failure: on the first cut's extraction the comparator decided 2 mV after -20 mV the wrong way, -301 mV at
+tt_1v20_27c and -295 mV at ss_1v08_m20c at 307 ps (the gates switched a period late; hysteresis 3.0 and
+4.8 mV), and the loop delay read 0.894 T at tt_1v20_27c. Cause: the wiring, 39 and 40 fF on first_p and
+first_n (17 fF between them) against the 5 fF estimated, 33 fF of it inside the two L1 cells, where qn and qp
+ran 0.21 um apart over the whole 20 um row; the preamplifier's outputs likewise (18 fF, 6.6 between them).
+At ss_1v08_m20c ck1 swings only 0.31 V per side (0.66 to 0.97 V), so L1 neither tracks nor holds fully
+(XM10, gate at 0.66 V, does not conduct there): the tank-like source's step crosses zero at the pins 95 ps
+after it starts (1.5 kohm on about 25 fF), the preamplifier's output 83 ps later, and L1 begins its hold at
+-17 mV for a preamplifier output of +6 mV. Even with no wiring capacitance at all this circuit read only
++326 mV at ss_1v08_m20c (and 0.723 T).
+
+Fix, in part (doc/attempts/comparator_decision.md): each latch's and each preamplifier stage's outputs 1 um
+apart with the source strap between them, in the next stage's input order (first_p 29 fF, 6.7 between the
+pair; pre_p 14 fF, 2.6), then the latches at twice the current on half the load, with a twice wider cross
+pair, so that the swing and the loop gain stay and the wiring charges twice as fast; the swing loop's replica
+keeps its ratio (16 loads over 1/16 of a tail). Netlist trials showed a wider clock pair or data pair, or a
+faster preamplifier, hurt or did nothing. Extracted core, nominal: tt_1v20_27c +63 mV and 0.825 T,
+ss_1v08_m20c -41 mV and 0.797 T, ss_1v08_85c +3.9 mV and 0.714 T, ff_1v32_m20c +397 mV and 0.796 T,
+ff_1v32_85c +192 mV and 0.811 T. Still open: row 1 at ss_1v08_m20c, and the loop delay at ss_1v08_85c,
+where L3 at twice the current passes the decision earlier (sine switching 163 ps against 188 ps at
+ss_1v08_m20c); the skew of ck3 in clock_shaper was set for the old L3.
+

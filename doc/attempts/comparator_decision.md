@@ -92,6 +92,9 @@ dp 48.4, dn 48.7 (11.6); pre_p 14.1, pre_n 15.0 (2.8). Runs /work/runs/cs/a3_*.
 |---|---|---|---|---|---|
 | tt_1v20_27c | +63.1 mV | 1.2 mV | 82 ps | 266 ps | 0.825 T |
 | ss_1v08_m20c | -41.2 mV | 1.8 mV | 88 ps | 398 ps | 0.797 T |
+| ss_1v08_85c | +3.9 mV | 0.6 mV | 102 ps | 288 ps | 0.714 T (sine switching 163 ps) |
+| ff_1v32_m20c | +396.6 mV | 2.4 mV | 67 ps | 218 ps | 0.796 T |
+| ff_1v32_85c | +191.9 mV | 0.6 mV | 75 ps | 236 ps | 0.811 T |
 
 Waveforms at ss_1v08_m20c (/work/runs/cs/exp/wav_a3ss): the tank-like source steps 15 ps after an L1 edge;
 the input at the pins crosses zero 95 ps later (1.5 kohm on about 25 fF), the preamplifier's output 83 ps
@@ -99,4 +102,12 @@ after that, 190 ps after the edge; L1 starts its hold at -16.8 mV for a preampli
 with ck1 only 0.31 V per side, keeps following its input during the hold rather than regenerating: +1 mV
 150 ps after the edge. Firm decisions reach only about 195 mV at 307 ps (about 300 mV in step 1).
 Netlist trials on this extraction: L3 back at its old current -94.7 mV (y1), L2 and L3 back -199.8 mV (y2).
+
+Netlist trials on this extraction at ss_1v08_m20c: full-swing pulse clocks in place of the clock shaper
+(COMPARATOR_CLOCKS=pulse, p_a3ss) +52.1 mV and 0.894 T, so ck1's and ck3's small swing is not the whole of
+the loss; the preamplifier's wiring removed (w_pre0) -12.4 mV, preamplifier delay 52 ps; every latch's wiring
+removed (w_L0) +151.1 mV and 0.656 T. The latches' own wiring (qp, qn, hold and tail inside the cell) is still
+the largest part, and the rest is the circuit: even with no wiring at all the first cut read 326 mV here.
+At ss_1v08_85c the loop delay moves steeply with L3's current: 0.914 T with the latches at their old current
+(h_ss85), 0.714 T at twice it.
 

@@ -111,3 +111,37 @@ the largest part, and the rest is the circuit: even with no wiring at all the fi
 At ss_1v08_85c the loop delay moves steeply with L3's current: 0.914 T with the latches at their old current
 (h_ss85), 0.714 T at twice it.
 
+
+## 5. Netlist trials on step 4's extraction (ss_1v08_m20c unless named)
+
+| trial | change | decision | hysteresis | loop delay |
+|---|---|---|---|---|
+| q1_ss85 | ss_1v08_85c, L3 at 1.5 times the first cut's current | -1.9 mV | 0.6 mV | 0.799 T |
+| q2_ss85 | ss_1v08_85c, every latch at 1.5 times | -25.7 mV | 1.2 mV | 0.832 T |
+| q3_tt | tt_1v20_27c, L3 at 1.5 times | +64.8 mV | 1.2 mV | 0.853 T |
+| q4_ff85 | ff_1v32_85c, L3 at 1.5 times | +218.6 mV | 0.6 mV | 0.828 T |
+| z1 | every latch at 3 times | +16.7 mV | 0.6 mV | 0.686 T |
+| z3 | every clock pair x2 | -277.6 mV | 6.6 mV | 0.828 T |
+| z4 | L1 and L2 at 3 times, L3 at 2 | +11.0 mV | 0.6 mV | 0.827 T |
+| r1 | L1's cross pair 12 um | +5.8 mV | 1.8 mV | 0.810 T |
+| r2 | every cross pair 12 um | +32.1 mV | 0.6 mV | 0.704 T |
+| r3 | L1's cross pair 8 um | +22.1 mV | 1.8 mV | 0.852 T |
+| r5 | L1's and L2's cross pairs 8 um | +36.2 mV | 0.6 mV | 0.639 T |
+| t1 | preamplifier second-stage loads at 2/3 (less gain, output common mode higher) | -50.7 mV | 1.8 mV | 0.795 T |
+| t2 | the same loads at 1/2 | -58.4 mV | 1.8 mV | 0.801 T |
+
+No single latch cell holds the loop delay at every corner: with L3 at twice the current ss_1v08_85c reads
+0.714 T, at 1.5 times tt_1v20_27c reads 0.853 T. A weaker cross pair in L1 helps the 2 mV decision (L1 keeps
+less of its held state through a track phase that ck1's 0.31 V per side steers only in part), but moves the
+loop delay by up to 0.2 T either way, since the partly steered latches let the firm decision through earlier
+or later. Neither is near the 250 mV of row 1.
+
+## Where this stands
+
+Kept: step 4 (commit da6af94). Row 1 is not met: -41.2 mV at ss_1v08_m20c nominally, so the 40 mismatch
+samples were not run. The loop delay holds at four corners and misses at ss_1v08_85c (0.714 T). What the
+trials point to: the latches' own wiring is still worth about 190 mV at ss_1v08_m20c (w_L0), more latch
+current helps every latch (x6, x7, z1), and the small ck1 and ck3 swing at the ss corners leaves every latch
+partly transparent, so that the loop delay there swings with any latch change. A larger swing of ck1 and ck3
+at the ss corners (clock_shaper) or a latch that steers fully with 0.3 V of clock would address both.
+

@@ -129,6 +129,8 @@ At ss_1v08_85c the loop delay moves steeply with L3's current: 0.914 T with the 
 | r5 | L1's and L2's cross pairs 8 um | +36.2 mV | 0.6 mV | 0.639 T |
 | t1 | preamplifier second-stage loads at 2/3 (less gain, output common mode higher) | -50.7 mV | 1.8 mV | 0.795 T |
 | t2 | the same loads at 1/2 | -58.4 mV | 1.8 mV | 0.801 T |
+| w_L1z | L1's wiring removed (first_p, first_n and both cells' inner nets) | +46.3 mV | 1.8 mV | 0.785 T |
+| w_L3z | L3's wiring removed (dp, dn and both cells' inner nets) | -25.1 mV | 1.8 mV | 0.740 T |
 
 No single latch cell holds the loop delay at every corner: with L3 at twice the current ss_1v08_85c reads
 0.714 T, at 1.5 times tt_1v20_27c reads 0.853 T. A weaker cross pair in L1 helps the 2 mV decision (L1 keeps
@@ -140,7 +142,8 @@ or later. Neither is near the 250 mV of row 1.
 
 Kept: step 4 (commit da6af94). Row 1 is not met: -41.2 mV at ss_1v08_m20c nominally, so the 40 mismatch
 samples were not run. The loop delay holds at four corners and misses at ss_1v08_85c (0.714 T). What the
-trials point to: the latches' own wiring is still worth about 190 mV at ss_1v08_m20c (w_L0), more latch
+trials point to: the latches' own wiring is still worth about 190 mV at ss_1v08_m20c (w_L0), L1's
+alone about 90 mV (w_L1z), more latch
 current helps every latch (x6, x7, z1), and the small ck1 and ck3 swing at the ss corners leaves every latch
 partly transparent, so that the loop delay there swings with any latch change. A larger swing of ck1 and ck3
 at the ss corners (clock_shaper) or a latch that steers fully with 0.3 V of clock would address both.

@@ -142,9 +142,10 @@ or later. Neither is near the 250 mV of row 1.
 
 Kept: step 4 (commit da6af94). Row 1 is not met: -41.2 mV at ss_1v08_m20c nominally, so the 40 mismatch
 samples were not run. The loop delay holds at four corners and misses at ss_1v08_85c (0.714 T). What the
-trials point to: the latches' own wiring is still worth about 190 mV at ss_1v08_m20c (w_L0), L1's
-alone about 90 mV (w_L1z), more latch
-current helps every latch (x6, x7, z1), and the small ck1 and ck3 swing at the ss corners leaves every latch
-partly transparent, so that the loop delay there swings with any latch change. A larger swing of ck1 and ck3
-at the ss corners (clock_shaper) or a latch that steers fully with 0.3 V of clock would address both.
-
+trials point to: the latches' own wiring is still worth about 190 mV at ss_1v08_m20c (w_L0), L1's alone
+about 90 mV (w_L1z); more latch current helps every latch (x6, x7, z1); and at the ss corners, where ck1 is
+0.31 V and ck3 0.18 to 0.26 V per side, the loop delay swings by up to 0.2 T with any latch change. That the
+latches steer their tails only in part there is a likely reading, not a shown one: a twice wider clock pair
+(z3, ck1 0.54 V differential peak to peak against 0.62 V) made things worse, not better. Open: the clock
+swing at the ss corners (clock_shaper), the latch's inner wiring (hold and output straps beside every finger
+of the cross pair), and L3's current against the loop delay's corner spread.

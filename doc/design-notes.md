@@ -661,10 +661,10 @@ tt_1v20_27c and -295 mV at ss_1v08_m20c at 307 ps (the gates switched a period l
 4.8 mV), and the loop delay read 0.894 T at tt_1v20_27c. Cause: the wiring, 39 and 40 fF on first_p and
 first_n (17 fF between them) against the 5 fF estimated, 33 fF of it inside the two L1 cells, where qn and qp
 ran 0.21 um apart over the whole 20 um row; the preamplifier's outputs likewise (18 fF, 6.6 between them).
-At ss_1v08_m20c ck1 swings only 0.31 V per side (0.66 to 0.97 V), so L1 neither tracks nor holds fully
-(XM10, gate at 0.66 V, does not conduct there): the tank-like source's step crosses zero at the pins 95 ps
-after it starts (1.5 kohm on about 25 fF), the preamplifier's output 83 ps later, and L1 begins its hold at
--17 mV for a preamplifier output of +6 mV. Even with no wiring capacitance at all this circuit read only
+At ss_1v08_m20c ck1 swings only 0.31 V per side (0.66 to 0.97 V; XM10, gate at 0.66 V, does not conduct
+there): the tank-like source's step crosses zero at the pins 95 ps after it starts (1.5 kohm on about 25 fF),
+the preamplifier's output 83 ps later, and L1 begins its hold at -17 mV for a preamplifier output of +6 mV,
+then drifts toward zero instead of regenerating. Even with no wiring capacitance at all this circuit read only
 +326 mV at ss_1v08_m20c (and 0.723 T).
 
 Fix, in part (doc/attempts/comparator_decision.md): each latch's and each preamplifier stage's outputs 1 um

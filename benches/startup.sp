@@ -7,7 +7,8 @@ startup: bias cell with its loads, after supply ramps of 1 us and 1 ms with en h
 
 .param vdd=1.2 corner_index=0
 
-* reference current of the design at each corner, from the enable wake-up at full supply
+* reference current of the design at each corner, from the enable wake-up at full supply: the current of one
+* R1 strip, that is one of the core's eight units, which a five-finger output mirror copies
 .param iref_design = {corner_index == 0 ? 25.8u : corner_index == 1 ? 17.0u : corner_index == 2 ? 24.5u : corner_index == 3 ? 28.2u : 39.3u}
 vdesign design 0 {iref_design}
 

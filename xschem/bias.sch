@@ -33,31 +33,55 @@ C {lab_pin.sym} 120 -810 0 1 {name=l5 lab=en_b}
 C {lab_pin.sym} 80 -780 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 120 -750 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 120 -780 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -900 0 0 {name=MP1 l=0.5u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -900 0 0 {name=MP1 l=0.5u w=40u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -930 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 380 -900 0 0 {name=l10 lab=n2}
 C {lab_pin.sym} 420 -870 0 1 {name=l11 lab=n1}
 C {lab_pin.sym} 420 -900 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -900 0 0 {name=MP2 l=0.5u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -900 0 0 {name=MP2 l=0.5u w=40u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -930 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 580 -900 0 0 {name=l14 lab=n2}
 C {lab_pin.sym} 620 -870 0 1 {name=l15 lab=n2}
 C {lab_pin.sym} 620 -900 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -760 0 0 {name=MM1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -760 0 0 {name=MM1 l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -790 0 1 {name=l17 lab=n1}
 C {lab_pin.sym} 380 -760 0 0 {name=l18 lab=n1}
 C {lab_pin.sym} 420 -730 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 420 -760 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -760 0 0 {name=MM2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -760 0 0 {name=MM2 l=0.5u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -790 0 1 {name=l21 lab=n2}
 C {lab_pin.sym} 580 -760 0 0 {name=l22 lab=n1}
 C {lab_pin.sym} 620 -730 0 1 {name=l23 lab=r1}
 C {lab_pin.sym} 620 -760 0 1 {name=l24 lab=vss}
 T {four times m1, sets gm to 1/r} 640 -790 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 -660 0 0 {name=R1 w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {eight units of the first core at the outputs' length and density: its vt mismatch moves every output and falls as 1/sqrt(area), 7% to 3% at ss -20 c} 300 -960 0 0 0.2 0.2 {}
+T {40 fingers, 5.2 ua each at typical, as every output} 420 -880 0 0 0.2 0.2 {}
+T {8 fingers of 2 um, the first core's m1 each} 440 -740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 -660 0 0 {name=R1a w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -690 0 0 {name=l25 lab=r1}
 C {lab_pin.sym} 700 -630 0 0 {name=l26 lab=vss}
-T {26 ua reference at typical} 720 -670 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 740 -660 0 0 {name=R1b w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 740 -690 0 0 {name=l200 lab=r1}
+C {lab_pin.sym} 740 -630 0 0 {name=l201 lab=vss}
+C {sg13g2_pr/rppd.sym} 780 -660 0 0 {name=R1c w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 -690 0 0 {name=l202 lab=r1}
+C {lab_pin.sym} 780 -630 0 0 {name=l203 lab=vss}
+C {sg13g2_pr/rppd.sym} 820 -660 0 0 {name=R1d w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 820 -690 0 0 {name=l204 lab=r1}
+C {lab_pin.sym} 820 -630 0 0 {name=l205 lab=vss}
+C {sg13g2_pr/rppd.sym} 860 -660 0 0 {name=R1e w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 860 -690 0 0 {name=l206 lab=r1}
+C {lab_pin.sym} 860 -630 0 0 {name=l207 lab=vss}
+C {sg13g2_pr/rppd.sym} 900 -660 0 0 {name=R1f w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 -690 0 0 {name=l208 lab=r1}
+C {lab_pin.sym} 900 -630 0 0 {name=l209 lab=vss}
+C {sg13g2_pr/rppd.sym} 940 -660 0 0 {name=R1g w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 -690 0 0 {name=l210 lab=r1}
+C {lab_pin.sym} 940 -630 0 0 {name=l211 lab=vss}
+C {sg13g2_pr/rppd.sym} 980 -660 0 0 {name=R1h w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 980 -690 0 0 {name=l212 lab=r1}
+C {lab_pin.sym} 980 -630 0 0 {name=l213 lab=vss}
+T {eight strips, 26 ua each at typical: one strip's current is the unit reference} 700 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -900 0 0 {name=MPoff l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -930 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 780 -900 0 0 {name=l28 lab=en}
@@ -215,11 +239,11 @@ C {lab_pin.sym} 1120 50 0 1 {name=l133 lab=d}
 C {lab_pin.sym} 1080 80 0 0 {name=l134 lab=n1}
 C {lab_pin.sym} 1120 110 0 1 {name=l135 lab=rx}
 C {lab_pin.sym} 1120 80 0 1 {name=l136 lab=vss}
-T {2.8 times m1, trips at 70%} 1140 60 0 0 0.2 0.2 {}
+T {2.8 times one 2 um finger of mm1, trips at 70%} 1140 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1120 200 0 0 {name=Rx w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 170 0 0 {name=l137 lab=rx}
 C {lab_pin.sym} 1120 230 0 0 {name=l138 lab=vss}
-T {copy of r1} 1140 190 0 0 0.2 0.2 {}
+T {copy of one r1 strip} 1140 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 80 0 0 {name=MNdoff l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 50 0 1 {name=l139 lab=d}
 C {lab_pin.sym} 1280 80 0 0 {name=l140 lab=en_b}

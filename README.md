@@ -38,12 +38,12 @@ signoff/kresa.toml ended SIGNOFF OPEN in run E. Open rows, with their reasons, a
 
 | row | limit | figure | source, run | status |
 |---|---|---|---|---|
-| comparator_decision (row 1) | at least 250 mV, 40 samples at ss_1v08_m20c, extracted | 213.4 to 351.3 mV; sample 12 alone under 250 | schematic, run F | open: not drawn; one sample missed |
+| comparator_decision (row 1) | at least 250 mV, 40 samples at ss_1v08_m20c, extracted | 237.6 to 342.6 mV; sample 40 alone under 250 (run F before the bias core's eight units: 213.4 to 351.3, sample 12) | schematic, signoff sim (design notes, Bias reference: mismatch of the core) | open: not drawn; one sample missed |
 | loop_delay (project) | 0.76 to 0.84 T | 0.771 (ss_1v08_m20c) to 0.811 T (ss_1v08_85c) | schematic, run F | met on the schematic; core not drawn |
 | tank_centre | 2437 to 2447 MHz | 2441.6 to 2442.3 MHz | schematic, run E | met |
 | tank_q | 40 to 120 | 49.4 to 50.9 (trim at Q 50) | schematic, run E | met |
 | tank_ringdown | at least 0 dB, 40 samples at ff_1v32_m20c | 20.3 to 34.7 dB | schematic, run E | met |
-| tank_q_mismatch (project) | 40 to 120, 40 samples at tt_1v20_27c | 39.2 to 64.5 | schematic, run E | open |
+| tank_q_mismatch (project) | 40 to 120, 40 samples at tt_1v20_27c | 42.5 to 55.6 (run E before the bias core's eight units: 39.2 to 64.5) | schematic, signoff sim (design notes, Bias reference: mismatch of the core) | met |
 | replica (row 3, -6 dBFS) | at least 25 dB | 21.1 (tt), 21.1 (ff_1v32_m20c), 21.9 (ff_1v32_85c), 25.2 (ss_1v08_m20c, at an applied level 1.3 dB low); no record at ss_1v08_85c | schematic, run E | open |
 | bins 66, 67 at -6 dBFS | printed | -18.8 and -26.5 dBc (tt), -18.6 and -27.7 (ff_1v32_m20c), -19.5 and -27.8 (ff_1v32_85c) | schematic, run E | |
 | behavioural estimate, row 3 | | 22.1 to 22.4 dB at tt with the pulse measured in the loop (Q 49, 0.81 to 0.87 T); `make estimate` runs it per corner | behavioural loop | |

@@ -559,3 +559,69 @@ sits under a one-sixteenth replica of the stack (an eighth of one input device o
 degeneration, a switch at vdd), so its drain follows the tail's: the ratio reads 16.33 to 16.81 at the five
 corners, and the loop bench at ss_1v08_m20c gives a wake-up of 119.9 ns with the transconductor settled at
 67.9 ns (schematic, run /work/runs/loop_ssm20_gmref at the old trim).
+
+## Bias reference: mismatch of the core
+
+Cause. The constant-gm core moved every ib_* together: in mismatch sample 12 at ss_1v08_m20c ib_cmp and ib_clk were
+16% low (28.5 uA), which alone put row 1 under 250 mV (213.4 mV, run F) and the tank under Q 40 (39.2, run E). The
+core's loop sets I R1 as the difference of MM1's and MM2's gate voltages, about 78 mV at ss_1v08_m20c and 109 mV at
+tt_1v20_27c, so a Vt difference between MM1 (2 um by 0.5 um, 3.9 mV one sigma in the kit's model) and MM2 moves the
+current by one to two times its ratio to I R1; MP1 against MP2 enters the same way through the current ratio of the
+two legs. A scratch Monte Carlo of the bias cell alone (many loaded copies in one operating point, outputs into
+NMOS diodes without mismatch, 200 copies a case; deck and script in /work/runs/bias/mc, not committed) gave these
+one-sigma spreads of ib_cmp at ss_1v08_m20c, mismatch on for one group at a time (the others with mm_ok=0):
+
+| group | first cut | eight units |
+|---|---|---|
+| all devices | 7.0% (tt_1v20_27c 5.2%) | 3.0% (tt_1v20_27c 2.3%) |
+| MM1, MM2 | 5.5% | 2.1% |
+| MP1, MP2 | 3.4% | 1.3% |
+| R1 | 0.5% | |
+| MPcmp alone (MPq alone, on ib_q) | 1.0% (1.7%) | 1.0% (1.7%) |
+| all but the core and MPcmp, MPq | | 0.2% |
+
+Fix. The core now runs at eight units of the first cut's size at the same channel length (0.5 um) and current
+density: MP1 and MP2 40 fingers of 1 um, MM1 8 fingers of 2 um, MM2 32, R1 eight strips of 1 um by 16 um in parallel
+(separate instances, as the bias_ok detector's Rx and the start-up bench's measuring resistor). Each unit carries the
+old reference, so every node voltage and every output (mirrored from MP2's 1 um fingers at 5.2 uA each at typical)
+stay as they were, and the core's Vt mismatch falls as one over the square root of its area. The output mirrors
+cannot grow at the same length and density without changing their current, so MPcmp, MPclk and MPq keep their own
+share (1.0 and 1.7%). Four units gave 3.8% and six 3.0% at ss_1v08_m20c in the same scratch runs; sixteen gave
+2.2% for ib_cmp and ib_clk against 2.9 to 3.1% for eight in a second set of draws, for another 0.4 mA at typical. Eight
+units cost 7 x 2 x 26 uA = 0.36 mA more at typical (0.55 mA at ff_1v32_85c), about 0.44 mW at 1.2 V. The unit
+reference (one strip's current) is what the start-up bench measures, so its iref_design table holds unchanged.
+
+Start-up bench at each corner (`signoff sim signoff/kresa.toml startup --corner C`, runs
+/work/runs/bias/base_startup_C before, /work/runs/bias/k8_startup_C after):
+
+| corner | iref | vcm | wake_ns | bias_ok_ns | vcm_ns | bench idd | power-down |
+|---|---|---|---|---|---|---|---|
+| tt_1v20_27c | 25.98 uA, same | 0.9186 V, same | 23.9 -> 7.1 | 9.1 -> 4.6 | 37.2 -> 32.2 | 722 -> 1087 uA | 19 -> 35 nA |
+| ss_1v08_m20c | 17.04 uA, same | 0.8434 V, same | 35.8 -> 12.2 | 18.9 -> 9.3 | 51.9 -> 43.5 | 457 -> 695 uA | 0.4 -> 0.5 nA |
+| ss_1v08_85c | 24.62 uA, same | 0.9039 V, same | 32.0 -> 10.2 | 15.3 -> 7.1 | 40.8 -> 33.4 | 646 -> 990 uA | 47 -> 92 nA |
+| ff_1v32_m20c | 28.26 uA, same | 0.9054 V, same | 18.5 -> 4.4 | 5.3 -> 3.1 | 30.2 -> 26.4 | 815 -> 1216 uA | 14 -> 21 nA |
+| ff_1v32_85c | 39.57 uA, same | 1.0266 V, same | 18.8 -> 5.1 | 5.4 -> 2.9 | 28.0 -> 23.8 | 1109 -> 1669 uA | 0.81 -> 1.59 uA |
+
+iref_ratio and startup (ibias_ratio 1.000) are unchanged at every corner. The reference settles faster: MP2's
+transconductance grew eightfold while the gate line's width grew from 73 to 143 um. Scratch operating points
+without mismatch read every ib_* and vcm within 0.02% of the first cut's at each of the five corners. Power-down at
+ff_1v32_85c (`signoff sim signoff/kresa.toml powerdown --corner ff_1v32_85c`, run /work/runs/bias/k8_powerdown_ff_1v32_85c):
+6.83 uA (limit 20).
+
+Rows over mismatch (schematic):
+
+- tank_q_mismatch, `signoff sim signoff/kresa.toml tank --corner tt_1v20_27c --samples 40 -j 2`: before Q 38.2 to
+  60.8 (one sigma 5.39), 2 of 40 under 40, sample 12 lowest (run /work/runs/bias/base_tank_tt_mc; run E read 39.2 to
+  64.5 on an older tank); after Q 42.5 to 55.6 (one sigma 3.07), all met, sample 12 at 54.3 (run
+  /work/runs/bias/k8_tank_tt_mc). Nominal Q 49.36 before and after.
+- Row 1, `signoff sim signoff/core.toml comparator --corner ss_1v08_m20c --samples 40 -j 2` (run
+  /work/runs/bias/k8_cmp_ssm20_mc, 37.5 CPU-minutes): ib_cmp 31.25 to 35.06 uA over the 40 samples (nominal 33.9,
+  one sigma 0.93 uA, 2.8%), sample 12 at 34.83 uA; decision 237.6 to 342.6 mV, sample 40 alone under 250 mV;
+  loop_delay 0.772 T nominal. Changing the bias cell's instances redraws every sample, so sample 40 is a new draw.
+  Its ib_cmp is 32.16 uA (5% low), its preamplifier gives L1 4.0 mV at the edge (6.8 nominal) and its hysteresis
+  is 2.4 mV. Rerun by hand from that sample's folder with MPcmp and MPclk 5.4% wider (the same draw, currents at
+  nominal) it reads 311.9 mV; with MPclk alone wider, 311.8 mV; with MPcmp alone wider, 253.3 mV (runs
+  /work/runs/bias/s40_bias_nominal, s40_clk_nominal, s40_cmp_nominal). So this sample's margin goes with ib_clk:
+  a 5% lower clock current takes 74 mV, where sample 4, with ib_cmp 8% low but the comparator's own mismatch
+  small, reads 314.6 mV. The bias cell's remaining spread is now the smaller part; the comparator's and the clock
+  shaper's sensitivity to ib_clk in such a sample is not changed here.

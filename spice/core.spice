@@ -9,8 +9,7 @@ xl2 vdd vss first_p first_n ck1p ck1n second_p second_n vbn cml_latch
 xl3a vdd vss second_p second_n ck3n ck3p dp dn vbn cml_latch
 xl3b vdd vss second_p second_n ck3n ck3p dp dn vbn cml_latch
 
-* dout's flop takes ck1's falling edge: the decision reaches it 300 to 400 ps after l1's rising edge
+* clock pins crossed: dout's flop samples on ck1's falling edge, half a period after l1's
 xswitch vdd vss en ib_sw dp dn ck1n ck1p isrc tp tn dout dclk dac_switch
 
-* estimated wire loads, dropped once drawn
 .ends

@@ -756,3 +756,18 @@ Rows over mismatch (schematic):
   a 5% lower clock current takes 74 mV, where sample 4, with ib_cmp 8% low but the comparator's own mismatch
   small, reads 314.6 mV. The bias cell's remaining spread is now the smaller part; the comparator's and the clock
   shaper's sensitivity to ib_clk in such a sample is not changed here.
+
+## dclk on the extracted core
+
+Failure: the first loop run with the drawn core's extraction in place of its schematic (tt_1v20_27c, twice-current
+latches, run /work/runs/int_loop_tt_oldtrim) gave no record: dclk toggled from enable to about 40 ns, again for
+a few periods near 105 ns, and otherwise stayed low, while dout kept changing. A 40 ns and an 80 ns rerun of the
+same deck with dac_switch's clock nodes written (/work/runs/dclk) showed the clock converter's second stage
+output, clock_n, swinging only 0.29 to 0.90 V after the first 30 ns, against rail to rail at first. The
+converter is a chain of small inverters (4 um and 2 um) whose nodes carry 14 to 24 fF of wiring in the drawn
+dac_switch (clock_b 18.2, clock_n 16.8, clock_coupled 15.8, sample 24.4 fF), so its AC-coupled, self-biased
+stages lose swing at 3.256 GHz, and the dclk chain, which has one gate more than the flop's clock, drops out.
+The same extraction with the converter's six devices doubled (m=2 on the devices driven by clock_gate_p,
+clock_gate_n, clock_coupled and clock_n, netlist trial) kept dclk toggling to 80 ns, with clock_n at 0.14 to
+1.02 V. This is not fixed in the cell yet: dac_switch's converter needs those devices about twice as wide and
+its drawn wiring shorter, and the loop moves to the extraction after that.

@@ -149,12 +149,26 @@ dclk. In the loop the gates' crossings spread over -52 to +33 ps (10th and 90th 
 mean) at ss_1v08_85c, -15 to +24 ps at ss_1v08_m20c and -4 to +6 ps at tt_1v20_27c (a run of the cells as built at
 ss_1v08_m20c, /work/runs/loop_ssm20_base: -11 to +24 ps).
 
+## 6. A wider window: the shut stage on s1
+
+To see whether the ss corners fail for the window's length, the shut stage of 5 (16 um, 1.5 mA) took s1's opposite
+edge instead of the sine (copied as /work/runs/ck3/clock_shaper_t13.sch): about 97 ps at ss_1v08_m20c in the 8 um
+hand run of 5. Comparator bench (/work/runs/ck3/cmp_t13): switching 194.4 ps and 209.3 ps after L1's edge at
+ss_1v08_m20c and tt_1v20_27c (194.2 and 209.9 as built), loop delay 0.772 and 0.8063 T, decision 384.3 and 445.4 mV.
+Loop at -6 dBFS (/work/runs/ck3/loop_t13_C): tt_1v20_27c 9 late switchings, replica 24.96 dB, switched 5.05%,
+applied level 0.59 dB off, pulse 0.3683, history 5.52%, dout margin 113.2 ps; ss_1v08_m20c no record (dout 27.2 ps
+from a dclk edge), and read with loop_post's functions over the 256 periods from 150 ns: 37 late switchings,
+switched 24.5%, pulse 0.3447, history 6.4%, crossings -15 to +31 ps about their mean. Over the same periods the 74 ps
+cut of 5 reads 22 and 12.7%, and the run of the cells as built 26 and 10.8%. The longer window does not bring the
+ss corner back: the window's length is not what breaks the loop there.
+
 ## Where it stands
 
 Not kept: xschem/clock_shaper.sch stays as at commit d699c82. Only at tt_1v20_27c and ff_1v32_85c does the window
 leave the loop working, and there the late switchings are 5 and 1 against 4 and 1; the replica reads 24.37 and
-22.97 dB (21.1 and 21.9 before). At both ss corners the loop stops working with the short window, for a reason not
-found yet (the comparator bench, with firm decisions, reads the switching instants as built within 3 ps). The next
-steps: find what the loop at ss_1v08_m20c does differently from the comparator bench with this cut (decisions that
-L2 has not resolved when L3 closes, and L3's weak hold drive there, +0.35 V), and a faster ck3 driver at the ss
-corners (its tail at 0.12 V at ss_1v08_85c) before the window is shortened.
+22.97 dB (21.1 and 21.9 before). At both ss corners the loop stops working with the new ck3 path, with a window of 74 ps or of
+about 97 ps, for a reason not found yet (the comparator bench, with firm decisions, reads the switching instants as
+built within 3 ps). The next steps: find what the loop at ss_1v08_m20c does differently from the comparator bench
+with this cut (decisions that L2 has not resolved when L3 closes, L3's weak hold drive there, +0.35 V, and the
+gates' levels over the pulse in hold), and a faster ck3 driver at the ss corners (its tail at 0.12 V at
+ss_1v08_85c) before the window is shortened.

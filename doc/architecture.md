@@ -95,6 +95,7 @@ the switch drains load a tank of their own.
 | tank | 6-bit trim of about 8 uA a step | 300 uA base and 10 uA a step | ib_q follows the reference's corner spread (0.66 to 1.54 of typical), and 8 uA steps could not reach Q 50 at ss_1v08_m20c while ff_1v32_85c needed a code near zero |
 | tank | MOS varactors | PMOS in accumulation, gate on the tank node, source, drain and body on vtune | trimmed vtune lands between 0.30 and 0.46 V |
 | gm | AC coupling by cap_cmim | 0.5 pF a side, 4.8 kohm rppd bias resistors | vcm charges both capacitors at wake-up |
+| gm | tail mirrored 16 times from a diode | the diode under a one-sixteenth replica of the input stack | with a plain diode the tail sat 10% low at ss_1v08_m20c, where its drain has 0.23 V against the diode's 0.45 V |
 | bias | 0.3 mA | about 0.75 mA at typical | a 100 uA vcm leg settles the gate common mode within the wake-up budget; the constant-gm core runs at eight units in parallel (0.42 mA) at the outputs' length and density, so that its own mismatch, which moves every ib_* together, falls from 7% to about 3% one sigma at ss_1v08_m20c |
 | dac_switch | level shifter to full-swing gate drive | none: L3's outputs drive the steering pair, as in the source design | the shifter took 79 ps at typical and 185 ps at ss_1v08_m20c against 60 ps; the on device's gate is at vdd either way, so the sink's headroom is the same |
 | clock_shaper | CML clocks of about 0.4 V swing | 0.42 to 0.91 V per side (0.71 V at typical) | with 0.4 V the latch's tail node had to stay near 0.2 V at 1.08 V, and the hold device stayed on during track at ff_1v32_85c |

@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt_1v20_27c
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS := $(filter-out paint,$(basename $(notdir $(wildcard layout/*.tcl))))
 
 .PHONY: all netlist layout layout-plots sequencer check unit seqbench signoff trim loop estimate clean
 
@@ -29,7 +29,7 @@ build/xschem/%.spice: xschem/%.sch
 # EXTBlock off its rppd, added after
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl scripts/gds_rppd.py
+build/layout/%.gds: layout/%.tcl layout/paint.tcl scripts/gds_rppd.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@

@@ -14,6 +14,7 @@
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cml_latch.tcl
 
 set cellname cml_latch
+set layout_dir [file normalize [file dirname [info script]]]
 file mkdir build/layout
 cd build/layout
 file delete -force $cellname.mag $cellname.gds
@@ -38,17 +39,7 @@ set dum  [makecell sg13_lv_nmos w 2 l 0.13 nf 1 viasrc 0 viadrn 0 viagate 0 {*}$
 load $cellname
 
 # ---- drawing procedures (um) ----
-proc f {v} { return [format %.3f $v] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
-    paint $layer
-}
-proc place {inst cell x y} {
-    getcell $cell child 0 0 parent [f $x]um [f $y]um
-    identify $inst
-}
-# a 0.2 um square cut of via2 or via3 centred on (x, y)
-proc cut {layer x y} { rect $layer [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}] }
+source [file join $layout_dir paint.tcl]
 # horizontal strap on M3, 0.2 um wide, centred on y
 proc hstrap {x1 x2 y} { rect metal3 $x1 [expr {$y-0.1}] $x2 [expr {$y+0.1}] }
 # vertical jumper on M4, 0.2 um wide, centred on x

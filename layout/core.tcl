@@ -13,6 +13,7 @@
 # The cells are read from their own GDS (build/layout) unchanged.
 
 set cellname core
+set layout_dir [file normalize [file dirname [info script]]]
 file mkdir build/layout
 cd build/layout
 file delete -force $cellname.gds
@@ -30,16 +31,7 @@ set dbox [box values]
 load $cellname
 box values 0 0 0 0
 
-proc f {v} { return [format %.3f $v] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
-    paint $layer
-}
-proc place {inst cell x y} {
-    getcell $cell child 0 0 parent [f $x]um [f $y]um
-    identify $inst
-}
-proc cut {layer x y} { rect $layer [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}] }
+source [file join $layout_dir paint.tcl]
 proc hstrap {x1 x2 y {w 0.2}} { rect metal3 $x1 [expr {$y-$w/2}] $x2 [expr {$y+$w/2}] }
 proc vstrap {x y1 y2} { rect metal4 [expr {$x-0.1}] $y1 [expr {$x+0.1}] $y2 }
 # Metal4 jumper between two Metal3 levels at x

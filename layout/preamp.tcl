@@ -16,6 +16,7 @@
 # Pins: inp inn west on M3, outp outn east on M3, ib_cmp vbn south on M3, vdd vss rails on M1.
 
 set cellname preamp
+set layout_dir [file normalize [file dirname [info script]]]
 file mkdir build/layout
 cd build/layout
 file delete -force $cellname.mag $cellname.gds
@@ -57,16 +58,7 @@ set c1   [makecell cap_cmim w 10 l 10]                                       ;# 
 load $cellname
 
 # ---- drawing procedures (um) ----
-proc f {v} { return [format %.3f $v] }
-proc rect {layer x1 y1 x2 y2} {
-    box values [f $x1]um [f $y1]um [f $x2]um [f $y2]um
-    paint $layer
-}
-proc place {inst cell x y} {
-    getcell $cell child 0 0 parent [f $x]um [f $y]um
-    identify $inst
-}
-proc cut {layer x y} { rect $layer [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}] }
+source [file join $layout_dir paint.tcl]
 proc hstrap {x1 x2 y} {
     if {$x2 - $x1 < 0.75} { set d [expr {(0.75 - ($x2 - $x1))/2.0}]; set x1 [expr {$x1-$d}]; set x2 [expr {$x2+$d}] }
     rect metal3 $x1 [expr {$y-0.1}] $x2 [expr {$y+0.1}]

@@ -61,15 +61,13 @@ proc label_pin {name layer x1 y1 x2 y2} {
 
 # ---- placement (um); cell pins in their own coordinates are noted beside ----
 set Yc 9.4                    ;# cells stand on the bus
-set HL 19.2                   ;# cml_latch height
-set LW 26.4                   ;# cml_latch width
+set HL 17.2                   ;# cml_latch height
 set Ya [expr {$Yc+$HL+0.6}]   ;# upper latch of a pair
 set xP  0.0                   ;# preamp 31 x 29.8
-set xL1 35.0                  ;# latches LW x HL
-set xL2 [expr {$xL1+$LW+4.0}]
-set xL3 [expr {$xL2+$LW+4.0}]
-set xE  [expr {$xL3+$LW}]     ;# east edge of L3
-set xD  [expr {$xE+6.0-[lindex $dbox 0]}]   ;# dac_switch
+set xL1 35.0                  ;# latches 20 x 17.2
+set xL2 59.0
+set xL3 83.0
+set xD  [expr {109.0-[lindex $dbox 0]}]   ;# dac_switch
 set Wc [expr {$xD + [lindex $dbox 2]}]
 set Htop [expr {$Ya+$HL}]     ;# top of the cells
 set Hc [expr {$Htop+3.0}]      ;# top of the core
@@ -82,10 +80,10 @@ place xl3a cml_latch $xL3 $Ya
 place xswitch dac_switch $xD $Yc
 
 # latch pins (cell coordinates)
-set ldp 12.52
-set ldn 10.08
-set lqp 11.9
-set lqn 10.7
+set ldp 10.52
+set ldn 8.08
+set lqp 9.9
+set lqn 8.7
 set lckp 7.3
 set lckn 12.7
 set lvbn 10.0
@@ -97,15 +95,15 @@ rect metal1 0 [expr {$Htop-1.0}] $Wc $Hc                        ;# vdd: band ove
 rect metal2 0 [expr {$Htop+0.2}] $Wc $Hc
 rect via1 0.3 [expr {$Htop+0.5}] [expr {$Wc-0.3}] [expr {$Hc-0.3}]
 rect metal1 $xP [expr {$Yc+28.8}] [expr {$xP+31.0}] $Htop       ;# preamp vdd up to it
-rect metal1 [expr {$xL2+0.5}] [expr {$Yc+$HL-1.0}] [expr {$xL2+$LW-0.5}] $Htop   ;# xl2 vdd up to it
+rect metal1 [expr {$xL2+0.5}] [expr {$Yc+16.2}] [expr {$xL2+19.5}] $Htop   ;# xl2 vdd up to it
 rect metal1 [expr {$xD+[lindex $dpin(vdd) 0]}] [expr {$Yc+[lindex $dpin(vdd) 1]}] [expr {$xD+[lindex $dpin(vdd) 2]}] $Htop ;# dac_switch vdd up to it
 # xl1b's vdd: strap in the gap west of L1
-rect metal1 33.0 [expr {$Yc+$HL-1.0}] 34.0 $Htop
-rect metal1 33.0 [expr {$Yc+$HL-1.0}] $xL1 [expr {$Yc+$HL}]
+rect metal1 33.0 [expr {$Yc+16.2}] 34.0 $Htop
+rect metal1 33.0 [expr {$Yc+16.2}] $xL1 [expr {$Yc+17.2}]
 # xl3b's vdd: joined to xl2's vdd rail
-rect metal1 [expr {$xL2+$LW}] [expr {$Yc+$HL-1.0}] $xL3 [expr {$Yc+$HL}]
+rect metal1 [expr {$xL2+20.0}] [expr {$Yc+16.2}] $xL3 [expr {$Yc+17.2}]
 # xl1a's and xl3a's vss: straps in the gaps east of L1 and L3
-foreach {x0 xs} [list [expr {$xL1+$LW}] [expr {$xL1+$LW+2.8}] $xE [expr {$xE+0.4}]] {
+foreach {x0 xs} [list [expr {$xL1+20.0}] 57.8 [expr {$xL3+20.0}] 103.4] {
     rect metal1 $xs $Yc [expr {$xs+0.8}] [expr {$Ya+1.0}]
     rect metal1 $x0 $Ya [expr {$xs+0.8}] [expr {$Ya+1.0}]
 }
@@ -121,11 +119,11 @@ set yb(ib_cmp) 2.2
 set yb(ib_sw)  1.4
 set yb(en)     0.6
 set xend(vbn)    [expr {$xL3+$lvbn+0.3}]
-set xend(ck1p)   [expr {$xE+4.0}]
-set xend(ck1n)   [expr {$xE+4.0}]
+set xend(ck1p)   107.0
+set xend(ck1n)   107.0
 set xend(ck3p)   [expr {$xL3+$lckn+0.3}]
 set xend(ck3n)   [expr {$xL3+$lckn+0.3}]
-foreach {y x1} [list 3.0 [expr {$xL3+$lckn+0.5}] 5.4 [expr {$xE+4.2}] 7.8 [expr {$xE+4.2}]] {
+foreach {y x1} [list 3.0 [expr {$xL3+$lckn+0.5}] 5.4 107.2 7.8 107.2] {
     rect metal3 0 [expr {$y-0.15}] $x1 [expr {$y+0.15}]
     for {set x 1.0} {$x < $x1-0.5} {set x [expr {$x+6.0}]} {
         rect metal2 [expr {$x-0.15}] [expr {$y-0.3}] [expr {$x+0.15}] [expr {$y+0.3}]
@@ -134,8 +132,8 @@ foreach {y x1} [list 3.0 [expr {$xL3+$lckn+0.5}] 5.4 [expr {$xE+4.2}] 7.8 [expr 
     }
 }
 set xend(ib_cmp) 6.2
-set xend(ib_sw)  [expr {$xE+4.6}]
-set xend(en)     [expr {$xE+5.2}]
+set xend(ib_sw)  107.6
+set xend(en)     108.2
 foreach net {vbn ck1p ck1n ck3p ck3n ib_cmp ib_sw en} {
     set x0 [expr {$net eq "vbn" ? 9.2 : 0.0}]
     hstrap $x0 $xend($net) $yb($net) 0.4
@@ -197,26 +195,26 @@ proc link {x0 ysrc x1 ydst xp xn} {
     }
 }
 # L1 to L2: first_p, first_n
-link [expr {$xL1+$LW}] [list $Yc $Ya] $xL2 [list $Yc] [expr {$xL1+$LW+1.0}] [expr {$xL1+$LW+2.0}]
+link [expr {$xL1+20.0}] [list $Yc $Ya] $xL2 [list $Yc] 56.0 57.0
 # L2 to L3: second_p, second_n
-link [expr {$xL2+$LW}] [list $Yc] $xL3 [list $Yc $Ya] [expr {$xL2+$LW+1.4}] [expr {$xL2+$LW+2.4}]
+link [expr {$xL2+20.0}] [list $Yc] $xL3 [list $Yc $Ya] 80.4 81.4
 
 # ---- L3 to dac_switch: dp, dn ----
 foreach y [list $Yc $Ya] {
-    hstrap [expr {$xE-0.6}] [expr {$xE+1.35}] [expr {$y+$lqp}]
-    hstrap [expr {$xE-0.6}] [expr {$xE+2.35}] [expr {$y+$lqn}]
+    hstrap [expr {$xL3+19.4}] 104.35 [expr {$y+$lqp}]
+    hstrap [expr {$xL3+19.4}] 105.35 [expr {$y+$lqn}]
 }
 proc ymid {b} { return [expr {([lindex $b 1]+[lindex $b 3])/2.0}] }
 set ydp [expr {$Yc+[ymid $dpin(dp)]}]
 set ydn [expr {$Yc+[ymid $dpin(dn)]}]
-hstrap [expr {$xE+1.05}] [expr {$xD+0.4}] $ydp 0.22
-hstrap [expr {$xE+2.05}] [expr {$xD+0.4}] $ydn 0.22
-vstrap [expr {$xE+1.2}] [expr {$ydp-0.15}] [expr {$Ya+$lqp+0.15}]
-foreach y [list $ydp [expr {$Yc+$lqp}] [expr {$Ya+$lqp}]] { cut via3 [expr {$xE+1.2}] $y }
-vstrap [expr {$xE+2.2}] [expr {$ydn-0.15}] [expr {$Ya+$lqn+0.15}]
-foreach y [list $ydn [expr {$Yc+$lqn}] [expr {$Ya+$lqn}]] { cut via3 [expr {$xE+2.2}] $y }
+hstrap 104.05 [expr {$xD+0.4}] $ydp 0.22
+hstrap 105.05 [expr {$xD+0.4}] $ydn 0.22
+vstrap 104.2 [expr {$ydp-0.15}] [expr {$Ya+$lqp+0.15}]
+foreach y [list $ydp [expr {$Yc+$lqp}] [expr {$Ya+$lqp}]] { cut via3 104.2 $y }
+vstrap 105.2 [expr {$ydn-0.15}] [expr {$Ya+$lqn+0.15}]
+foreach y [list $ydn [expr {$Yc+$lqn}] [expr {$Ya+$lqn}]] { cut via3 105.2 $y }
 # its ckp takes ck1n, its ckn ck1p; ib_sw and en
-foreach {net x ypin} [list ck1p [expr {$xE+3.2}] [ymid $dpin(ckn)] ck1n [expr {$xE+3.8}] [ymid $dpin(ckp)] ib_sw [expr {$xE+4.4}] [ymid $dpin(ib_sw)] en [expr {$xE+5.0}] [ymid $dpin(en)]] {
+foreach {net x ypin} [list ck1p 106.2 [ymid $dpin(ckn)] ck1n 106.8 [ymid $dpin(ckp)] ib_sw 107.4 [ymid $dpin(ib_sw)] en 108.0 [ymid $dpin(en)]] {
     set y [expr {$Yc+$ypin}]
     vstrap $x [expr {$yb($net)-0.3}] [expr {$y+0.15}]
     cut via3 $x $yb($net)

@@ -13,13 +13,13 @@ C {devices/ipin.sym} -400 -250 0 0 {name=p6 lab=ckn}
 C {devices/opin.sym} -400 -220 0 0 {name=p7 lab=qp}
 C {devices/opin.sym} -400 -190 0 0 {name=p8 lab=qn}
 C {devices/ipin.sym} -400 -160 0 0 {name=p9 lab=vbn}
-C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R1 w=2e-6 l=2.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R1 w=1e-6 l=2.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -330 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 -270 0 0 {name=l2 lab=qn}
-C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R2 w=2e-6 l=2.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=R2 w=1e-6 l=2.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 -330 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 200 -270 0 0 {name=l4 lab=qp}
-T {0.38 kohm, swing set by vbn; half of the first cut's load at twice its current, so that the drawn wiring (12 fF on each output) charges twice as fast} 20 -310 0 0 0.2 0.2 {}
+T {0.75 kohm, swing set by vbn} 20 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -150 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 0 -180 0 0 {name=l5 lab=qn}
 C {devices/lab_pin.sym} -40 -150 0 0 {name=l6 lab=dp}
@@ -31,17 +31,17 @@ C {devices/lab_pin.sym} 160 -150 0 0 {name=l10 lab=dn}
 C {devices/lab_pin.sym} 200 -120 0 0 {name=l11 lab=track}
 C {devices/lab_pin.sym} 200 -150 0 0 {name=l12 lab=vss}
 T {small data pair, light load} 220 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 -150 0 0 {name=M3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 -150 0 0 {name=M3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 400 -180 0 0 {name=l13 lab=qn}
 C {devices/lab_pin.sym} 360 -150 0 0 {name=l14 lab=qp}
 C {devices/lab_pin.sym} 400 -120 0 0 {name=l15 lab=hold}
 C {devices/lab_pin.sym} 400 -150 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -150 0 0 {name=M4 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -150 0 0 {name=M4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 600 -180 0 0 {name=l17 lab=qp}
 C {devices/lab_pin.sym} 560 -150 0 0 {name=l18 lab=qn}
 C {devices/lab_pin.sym} 600 -120 0 0 {name=l19 lab=hold}
 C {devices/lab_pin.sym} 600 -150 0 0 {name=l20 lab=vss}
-T {cross pair, loop gain about 2: twice the width for twice the current on half the load} 620 -140 0 0 0.2 0.2 {}
+T {cross pair, loop gain about 2} 620 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 0 0 0 {name=M5 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 -30 0 0 {name=l21 lab=track}
 C {devices/lab_pin.sym} 60 0 0 0 {name=l22 lab=ckp}
@@ -53,12 +53,12 @@ C {devices/lab_pin.sym} 460 0 0 0 {name=l26 lab=ckn}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l27 lab=tail}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l28 lab=vss}
 T {full-swing clock switches} 520 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 150 0 0 {name=M7 l=0.3u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 150 0 0 {name=M7 l=0.3u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 300 120 0 0 {name=l29 lab=tail}
 C {devices/lab_pin.sym} 260 150 0 0 {name=l30 lab=vbn}
 C {devices/lab_pin.sym} 300 180 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 300 150 0 0 {name=l32 lab=vss}
-T {1.2 ma at typical; 1/16 of it in the preamp's replica, whose load is 16 of these loads} 320 170 0 0 0.2 0.2 {}
+T {0.6 ma at typical} 320 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -450 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 0 -480 0 0 {name=l33 lab=qp}
 C {devices/lab_pin.sym} -40 -450 0 0 {name=l34 lab=dp}

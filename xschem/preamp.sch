@@ -62,19 +62,19 @@ T {divider off in power-down} 220 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=R3 w=1e-6 l=22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -130 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 400 -70 0 0 {name=l34 lab=replica}
-T {sixteen latch loads in series} 420 -90 0 0 0.2 0.2 {}
+T {eight latch loads} 420 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 50 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 400 20 0 0 {name=l35 lab=replica}
 C {devices/lab_pin.sym} 360 50 0 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 400 80 0 0 {name=l37 lab=replica_tail}
 C {devices/lab_pin.sym} 400 50 0 0 {name=l38 lab=vss}
-T {on data device, 1/8 of its width} 420 60 0 0 0.2 0.2 {}
+T {on data device, 1/8} 420 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 200 0 0 {name=M9 l=0.3u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 400 170 0 0 {name=l39 lab=replica_tail}
 C {devices/lab_pin.sym} 360 200 0 0 {name=l40 lab=vbn}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 400 200 0 0 {name=l42 lab=vss}
-T {latch tail, 1/16} 420 220 0 0 0.2 0.2 {}
+T {latch tail, 1/8} 420 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=M10 l=0.3u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 170 0 0 {name=l43 lab=ota_tail}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l44 lab=ib_cmp}
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} -500 -630 0 0 {name=l77 lab=first_tail}
 C {devices/lab_pin.sym} -540 -600 0 0 {name=l78 lab=vbn}
 C {devices/lab_pin.sym} -500 -570 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} -500 -600 0 0 {name=l80 lab=vss}
-T {2/3 of a latch tail} -480 -580 0 0 0.2 0.2 {}
+T {4/3 of a latch tail} -480 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 -900 0 0 {name=R10 w=1e-6 l=3.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -930 0 0 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 600 -870 0 0 {name=l114 lab=outn}

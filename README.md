@@ -29,47 +29,50 @@ and each design failure met, with its cause and fix, in the design notes.
 
 ## Results
 
-Figures on transistors come from the schematics (xschem leaves, SPICE above them, junction areas from the kit's
-model defaults and estimated wire loads); nothing is drawn or extracted yet. Run E is a clean-clone run of
-`.ci/run` at commit d7f4d80 (30.5 minutes on 8 cores, 166.7 CPU-minutes); it ended SIGNOFF FAIL on one item of
-signoff/core.toml (row 1's schematic in sample 12), which commit a0872e6 lists in signoff/pending, and run F is
-`signoff run signoff/core.toml` on a clean clone at a0872e6, which reads the same figures and ends SIGNOFF OPEN.
-signoff/kresa.toml ended SIGNOFF OPEN in run E. Open rows, with their reasons, are listed in signoff/pending.
+Run H is a clean-clone run of `.ci/run` at commit 80e6804 with an empty HOME: both configurations ended
+SIGNOFF OPEN and it exited 0, in 27.5 minutes on 8 cores and 186.5 CPU-minutes (the aim is 180). The core
+(comparator and DAC switches) is drawn and is simulated from its extraction in signoff/core.toml; the loop and
+the other benches of signoff/kresa.toml still simulate the core's schematic, which has had no wire estimates
+since the drawing, because on the extraction the comparator misses row 1 and dclk stops after wake-up (see
+signoff/pending and the design notes). The other blocks are schematics with junction areas from the kit's model
+defaults and estimated wire loads. Open rows, with their reasons, are listed in signoff/pending.
 
 | row | limit | figure | source, run | status |
 |---|---|---|---|---|
-| comparator_decision (row 1) | at least 250 mV, 40 samples at ss_1v08_m20c, extracted | 237.6 to 342.6 mV; sample 40 alone under 250 (run F before the bias core's eight units: 213.4 to 351.3, sample 12) | schematic, signoff sim (design notes, Bias reference: mismatch of the core) | open: not drawn; one sample missed |
-| loop_delay (project) | 0.76 to 0.84 T | 0.771 (ss_1v08_m20c) to 0.811 T (ss_1v08_85c) | schematic, run F | met on the schematic; core not drawn |
-| tank_centre | 2437 to 2447 MHz | 2441.6 to 2442.3 MHz | schematic, run E | met |
-| tank_q | 40 to 120 | 49.4 to 50.9 (trim at Q 50) | schematic, run E | met |
-| tank_ringdown | at least 0 dB, 40 samples at ff_1v32_m20c | 20.3 to 34.7 dB | schematic, run E | met |
-| tank_q_mismatch (project) | 40 to 120, 40 samples at tt_1v20_27c | 42.5 to 55.6 (run E before the bias core's eight units: 39.2 to 64.5) | schematic, signoff sim (design notes, Bias reference: mismatch of the core) | met |
-| replica (row 3, -6 dBFS) | at least 25 dB | 21.1 (tt), 21.1 (ff_1v32_m20c), 21.9 (ff_1v32_85c), 25.2 (ss_1v08_m20c, at an applied level 1.3 dB low); no record at ss_1v08_85c | schematic, run E | open |
-| bins 66, 67 at -6 dBFS | printed | -18.8 and -26.5 dBc (tt), -18.6 and -27.7 (ff_1v32_m20c), -19.5 and -27.8 (ff_1v32_85c) | schematic, run E | |
-| behavioural estimate, row 3 | | 22.1 to 22.4 dB at tt with the pulse measured in the loop (Q 49, 0.81 to 0.87 T); `make estimate` runs it per corner | behavioural loop | |
-| function_typical (-10 dBFS, tt) | at least 25 dB | 31.2 dB | schematic, run E | met |
-| wakeup | at most 150 ns | 89.1 (tt), 80.9 and 74.2 (ff); void at ss_1v08_m20c (transconductor tail 10% short of its design), no record at ss_1v08_85c | schematic, run E | open |
-| startup | 0.99 to 1.01 | 1.000 at every corner | schematic, run E | met |
-| active_power | at most 36 mW | 16.5 mW | schematic, run E | met |
-| powerdown_current | at most 20 uA | 6.1 uA at ff_1v32_85c | schematic, run E | met |
+| comparator_decision (row 1) | at least 250 mV, 40 samples at ss_1v08_m20c, extracted | -351.8 to -179.0 mV (decisions a period late); 237.6 to 342.6 mV on the schematic with 5 fF wire estimates | extracted core, run H; schematic, design notes (Bias reference) | open |
+| loop_delay (project) | 0.76 to 0.84 T | 0.856 (tt), 0.841 (ss_1v08_m20c), 0.880 (ss_1v08_85c), 0.825 and 0.827 T (ff) | extracted core, run H | open |
+| core DRC, LVS, extraction | zero errors, match | clean; core 9649.7 um2; planted layout fault caught by LVS | layout, run H | met |
+| tank_centre | 2437 to 2447 MHz | 2441.6 to 2442.3 MHz | schematic, run H | met |
+| tank_q | 40 to 120 | 49.4 to 50.8 (trim at Q 50) | schematic, run H | met |
+| tank_ringdown | at least 0 dB, 40 samples at ff_1v32_m20c | 23.8 to 31.8 dB | schematic, run H | met |
+| tank_q_mismatch (project) | 40 to 120, 40 samples at tt_1v20_27c | 42.5 to 55.6 | schematic, run H | met |
+| replica (row 3, -6 dBFS) | at least 25 dB | 20.4 (tt), 19.7 (ff_1v32_m20c), 20.3 (ff_1v32_85c); no record at the ss corners | schematic, run H | open |
+| bins 66, 67 at -6 dBFS | printed | -17.9 and -26.5 dBc (tt), -17.2 and -26.0 (ff_1v32_m20c), -17.8 and -26.9 (ff_1v32_85c) | schematic, run H | |
+| behavioural estimate, row 3 | | 22.1 to 22.4 dB at tt with the pulse measured in the loop (Q 49, 0.81 to 0.87 T); `make estimate` runs it per corner | behavioural loop on the figures of run E (clean-clone .ci/run at commit d7f4d80) | |
+| function_typical (-10 dBFS, tt) | at least 25 dB | 36.0 dB | schematic, run H | met |
+| wakeup | at most 150 ns | 87.2 (tt), 77.2 and 76.3 (ff); no record at the ss corners at -6 dBFS | schematic, run H | open |
+| startup | 0.99 to 1.01 | 1.000 at every corner | schematic, run H | met |
+| active_power | at most 36 mW | 17.0 mW | schematic, run H | met |
+| powerdown_current | at most 20 uA | 6.8 uA at ff_1v32_85c | schematic, run H | met |
 | model_sndr, model_agreement | 32 dB, 1.5 dB | model not built | | open |
-| sequencer rows | 0 failures, 0 unknown, routed, slack | bench around the model and flow not built; `make seqbench` passes 24 checks | Icarus, run E | open |
-| dac_pulse (project, dac_source bench) | at least 0.40 | 0.351 to 0.362 | schematic, run E | open |
-| dac_history (project, dac_source bench) | -1 to 1% | 2.6 to 7.0% | schematic, run E | open |
-| dac_dout_margin (project) | at least 61 ps | 85.0 to 126.7 ps | schematic, run E | met |
-| dac_pulse_loop (project) | at least 0.40 | 0.363 to 0.371 (0.349 at ss_1v08_m20c) | schematic, run E | open |
-| dac_history_loop (project) | at most 1% | 4.8 to 8.8% | schematic, run E | open |
-| dac_late_switches (project) | 0 | 4 (tt), 0 and 1 (ff), 26 (ss_1v08_m20c) | schematic, run E | open |
-| applied_level (project) | at most 0.5 dB | 0.07 to 0.31 dB (tt, ff); 1.26 dB at ss_1v08_m20c | schematic, run E | open |
-| applied_level_typical (project) | at most 0.5 dB | 0.20 dB | schematic, run E | met |
-| dac_switched (project) | at most 5% | 1.6 to 2.9% (tt, ff); 10.7% at ss_1v08_m20c | schematic, run E | open |
-| clock_quiet (project) | 0 edges | 0 where the record is read | schematic, run E | open at ss_1v08_85c |
-| feedback_sign (project) | at least 0.9 | 0.969 to 0.9996; the planted reversed-DAC fault is caught | schematic, run E | met |
+| sequencer rows | 0 failures, 0 unknown, routed, slack | bench around the model and flow not built; `make seqbench` passes 24 checks | Icarus, run H | open |
+| dac_pulse (project, dac_source bench) | at least 0.40 | 0.351 to 0.362 | schematic, run H | open |
+| dac_history (project, dac_source bench) | -1 to 1% | 2.6 to 7.0% | schematic, run H | open |
+| dac_dout_margin (project) | at least 61 ps | 85.0 to 126.7 ps | schematic, run H | met |
+| dac_pulse_loop (project) | at least 0.40 | 0.355 to 0.362 | schematic, run H | open |
+| dac_history_loop (project) | at most 1% | 4.2 to 8.7% | schematic, run H | open |
+| dac_late_switches (project) | 0 | 0 at tt and the ff corners; no record at the ss corners | schematic, run H | open |
+| applied_level (project) | at most 0.5 dB | 0.06 to 0.13 dB (tt, ff); no record at the ss corners | schematic, run H | open |
+| applied_level_typical (project) | at most 0.5 dB | 0.03 dB | schematic, run H | met |
+| dac_switched (project) | at most 5% | 1.5 to 2.8% (tt, ff); no record at the ss corners | schematic, run H | open |
+| clock_quiet (project) | 0 edges | 0 where the record is read | schematic, run H | open at the ss corners |
+| feedback_sign (project) | at least 0.9 | 0.969 to 0.9995; the planted reversed-DAC fault is caught | schematic, run H | met |
 
-The spectrum of the first cut's typical run at -10 dBFS (256 decisions, Hann) is doc/plots/spectrum_tt_m10dbfs.png.
-Each loop run takes 12 to 20 CPU-minutes for 235 ns (loop_minutes, with every core busy); the comparator's 40
-samples and five corners took 49 CPU-minutes in run F. Noise is not in these figures: ngspice's devices are
-silent in transient, and no `.noise` estimate has been made yet.
+The spectrum of the first cut's typical run at -10 dBFS (256 decisions, Hann) is doc/plots/spectrum_tt_m10dbfs.png,
+and the drawn cells are doc/plots/CELL_layout.png. Each loop run takes 10 to 12 CPU-minutes for 235 ns
+(loop_minutes in run H); the comparator's 40 samples on the extraction and its five corners took most of the
+core configuration's 11.6 minutes on 8 cores. Noise is not in these figures: ngspice's devices are silent in
+transient, and no `.noise` estimate has been made yet.
 
 ## Commands
 
@@ -89,5 +92,9 @@ signoff/pending, each row with its reason.
 | `make layout` | each drawn cell's GDS in build/layout/ from its Magic script in layout/ (part of `make all`); `make layout-plots` redraws doc/plots/CELL_layout.png |
 
 signoff/kresa.toml (kind models) holds the specification's rows on the schematic and the project's own rows;
-signoff/core.toml (kind analog) holds row 1 and the loop delay on the core, which is not drawn yet, so its
-schematic holds them.
+signoff/core.toml (kind analog) holds the drawn core's DRC, LVS and extraction, and row 1 and the loop delay
+on its extraction. The loop bench is a Tcl command (scripts/loop_bench.tcl) around benches/loop.sp that finds
+the DAC's steering pair in the netlist that runs, so that the same bench reads the schematic and the extraction.
+scripts/gds_rppd.py and scripts/layout_png.py are Python, not Tcl, because they use KLayout's API, which has
+no Tcl binding: the first adds the pSD and EXTBlock layers that Magic leaves off the rppd resistors, the second
+draws the layout plots.

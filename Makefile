@@ -80,6 +80,23 @@ estimate:
 clean:
 	rm -rf build
 
+# The loop on the drawn core's extraction, outside CI (each finger is a device there, about 30 CPU-minutes
+# a loop run): the trim at every corner on the extraction, then the loop with that trim, both input levels
+# at each corner. Results in build/extracted, recorded in sweeps/loop-extracted.md.
+.PHONY: loop-extracted
+EXTRACTED := -D core_layout=build/layout/core.gds
+
+loop-extracted: all
+	@mkdir -p build/extracted
+	@for corner in $(CORNERS); do \
+	  signoff sim signoff/kresa.toml trim $(EXTRACTED) --corner $$corner --out build/extracted/trim/$$corner -j 1 > build/extracted/trim_$$corner.log 2>&1 & \
+	done; wait
+	python3 scripts/trim.py --write build/extracted/trim --to build/extracted/trim.spice
+	@for corner in $(CORNERS); do \
+	  KRESA_TRIM=$(CURDIR)/build/extracted/trim.spice signoff sim signoff/kresa.toml loop $(EXTRACTED) --corner $$corner \
+	    --out build/extracted/loop/$$corner -j 1 > build/extracted/loop_$$corner.log 2>&1 & \
+	done; wait; grep -h "replica\|error" build/extracted/loop_*.log || true
+
 .PHONY: crossed
 CROSSED_JOBS ?= 2
 

@@ -274,16 +274,16 @@ set xN [expr {$ringD0 + 0.3}]
 set xP [expr {$ringD0 + 0.3}]
 mos p XM72 0.5  0.13 1 vdd clock_bias en S
 mos p XM70 4    0.13 2 vdd clock_bias clock_bias S
-mos p XM68 4    0.13 2 vdd clock_b clock_gate_p S
-mos p XM74 8    0.13 4 vdd clock_supply enable_n S
-mos p XM36 4    0.13 2 clock_supply clock_n clock_coupled E
-mos p XM38 4    0.13 2 vdd sample clock_n S
+mos p XM68 8    0.13 4 vdd clock_b clock_gate_p S
+mos p XM74 16   0.13 8 vdd clock_supply enable_n S
+mos p XM36 8    0.13 4 clock_supply clock_n clock_coupled E
+mos p XM38 8    0.13 4 vdd sample clock_n S
 mos n XM71 16   0.3  8 vss clock_bias ib_sw S
-mos n XM69 2    0.13 1 vss clock_b clock_gate_n S
+mos n XM69 4    0.13 2 vss clock_b clock_gate_n S
 mos n XM73 0.5  0.13 1 vss clock_b enable_n S
-mos n XM37 2    0.13 1 vss clock_n clock_coupled S
+mos n XM37 4    0.13 2 vss clock_n clock_coupled S
 mos n XM75 0.5  0.13 1 vss clock_n enable_n S
-mos n XM39 2    0.13 1 vss sample clock_n S
+mos n XM39 4    0.13 2 vss sample clock_n S
 set ringDn [expr {$xN + 0.9}]
 set ringDp [expr {$xP + 0.9}]
 set xN [expr {$ringDn + 0.4}]
@@ -476,6 +476,17 @@ proc freecol {x0} {
         set x [expr {$x + 0.05}]
     }
 }
+# the free x nearest x0 on either side, for a tab that must stay under its plate
+proc nearcol {x0} {
+    for {set k 0} {$k < 200} {incr k} {
+        foreach x [list [expr {$x0 + 0.05 * $k}] [expr {$x0 - 0.05 * $k}]] {
+            set ok 1
+            foreach c $::m4cols {if {abs($c - $x) < 0.5} {set ok 0; break}}
+            if {$ok} {lappend ::m4cols $x; return $x}
+        }
+    }
+    error "no free Metal4 column within 10 um of $x0"
+}
 # Via4 at (x, y) on Metal5, Metal4 down to the net's track, Via3
 proc m4down {net x y} {
     set yt [tracky $net]
@@ -491,7 +502,7 @@ set ytab [expr {$ypl - 0.75}]      ;# Via4 of the plate tabs
 set yisl [expr {$ypl - 1.60}]      ;# TopVia1 islands
 proc plate_tab {net x} {
     global ypl ytab
-    set x [freecol $x]
+    set x [nearcol $x]
     R m5 [expr {$x - 0.15}] [expr {$ytab - 0.15}] [expr {$x + 0.15}] $ypl
     m4down $net $x $ytab
 }

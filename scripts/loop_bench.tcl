@@ -121,6 +121,12 @@ proc loop_bench::deck {template header netlist pair params} {
     set out [list [lindex $lines 0] ".include $header" ".include $netlist"]
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+\.\./(\S+)$} $line -> relative]} {
+            # KRESA_TRIM names another trim file, as `make loop-extracted` does for the extracted core's trim
+            if {$relative eq "trim/trim.spice" && [info exists ::env(KRESA_TRIM)]} {
+                set text [read_file [file normalize $::env(KRESA_TRIM)]]
+                lappend out "* trim from $::env(KRESA_TRIM)" $text
+                continue
+            }
             set text [read_file [file join $root $relative]]
             lappend out [string map [list {$ROOT/build/sequencer/sequencer.vvp} ./sequencer.vvp] $text]
             continue

@@ -2,7 +2,7 @@
 
 Under signoff (command bench trim) it trims the corner in $SIGNOFF_CORNER through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST and prints the trim as figures. `python3 scripts/trim.py --write FOLDER` reads those
-figures from the command logs under FOLDER and writes trim/trim.spice.
+figures from the command logs under FOLDER and writes trim/trim.spice (or the file given with --to).
 """
 
 import argparse
@@ -193,7 +193,7 @@ def chain(values, name, form):
     return f".param {name} = {{{text}}}"
 
 
-def write(folder):
+def write(folder, target=TRIM):
     values = {}
     for name, index, *_ in trim_tank.CORNERS:
         logs = sorted(Path(folder).glob(f"{name}/spec/trim/*/command.log"))
@@ -209,15 +209,16 @@ def write(folder):
         chain(values, "gm_measured", lambda v: f"{v:.4g}"),
         chain(values, "ipk_measured", lambda v: f"{v:.4g}"),
     ]
-    TRIM.write_text("\n".join(lines) + "\n")
+    Path(target).write_text("\n".join(lines) + "\n")
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--write", metavar="FOLDER")
+    parser.add_argument("--to", metavar="FILE", default=str(TRIM))
     arguments = parser.parse_args()
     if arguments.write:
-        write(arguments.write)
+        write(arguments.write, arguments.to)
     else:
         under_signoff()
 

@@ -114,22 +114,22 @@ C {devices/lab_pin.sym} 1480 300 0 0 {name=l138 lab=data_n}
 C {devices/lab_pin.sym} 1520 330 0 0 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 1520 300 0 0 {name=l140 lab=vss}
 T {drives the retiming flop} 1540 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 200 0 0 {name=M36 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 200 0 0 {name=M36 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 170 0 0 {name=l141 lab=clock_supply}
 C {devices/lab_pin.sym} 1680 200 0 0 {name=l142 lab=clock_coupled}
 C {devices/lab_pin.sym} 1720 230 0 0 {name=l143 lab=clock_n}
 C {devices/lab_pin.sym} 1720 200 0 0 {name=l144 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=M37 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=M37 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 270 0 0 {name=l145 lab=clock_n}
 C {devices/lab_pin.sym} 1680 300 0 0 {name=l146 lab=clock_coupled}
 C {devices/lab_pin.sym} 1720 330 0 0 {name=l147 lab=vss}
 C {devices/lab_pin.sym} 1720 300 0 0 {name=l148 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 200 0 0 {name=M38 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 200 0 0 {name=M38 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 170 0 0 {name=l149 lab=vdd}
 C {devices/lab_pin.sym} 1880 200 0 0 {name=l150 lab=clock_n}
 C {devices/lab_pin.sym} 1920 230 0 0 {name=l151 lab=sample}
 C {devices/lab_pin.sym} 1920 200 0 0 {name=l152 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 300 0 0 {name=M39 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 300 0 0 {name=M39 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 270 0 0 {name=l153 lab=sample}
 C {devices/lab_pin.sym} 1880 300 0 0 {name=l154 lab=clock_n}
 C {devices/lab_pin.sym} 1920 330 0 0 {name=l155 lab=vss}
@@ -294,13 +294,13 @@ C {sg13g2_pr/rppd.sym} 1000 -800 0 0 {name=R2 w=0.5e-6 l=38e-6 model=rppd body=v
 C {devices/lab_pin.sym} 1000 -830 0 0 {name=lr2_0 lab=clock_bias}
 C {devices/lab_pin.sym} 1000 -770 0 0 {name=lr2_1 lab=clock_gate_p}
 T {20 kohm bias feed} 1020 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=M68 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=M68 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -330 0 0 {name=lm68_0 lab=vdd}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=lm68_1 lab=clock_gate_p}
 C {devices/lab_pin.sym} 820 -270 0 0 {name=lm68_2 lab=clock_b}
 C {devices/lab_pin.sym} 820 -300 0 0 {name=lm68_3 lab=vdd}
-T {push-pull, both gates on ckn} 840 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -150 0 0 {name=M69 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {push-pull, both gates on ckn; 8u/4u: drives clock_b's 18 ff of drawn wiring} 840 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -150 0 0 {name=M69 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -180 0 0 {name=lm69_0 lab=clock_b}
 C {devices/lab_pin.sym} 780 -150 0 0 {name=lm69_1 lab=clock_gate_n}
 C {devices/lab_pin.sym} 820 -120 0 0 {name=lm69_2 lab=vss}
@@ -336,13 +336,13 @@ T {ac coupling: duty set by the next stage} 1420 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 -800 0 0 {name=R3 w=0.5e-6 l=38e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -830 0 0 {name=lr3_0 lab=clock_n}
 C {devices/lab_pin.sym} 1400 -770 0 0 {name=lr3_1 lab=clock_coupled}
-T {self-bias at its own trip point} 1420 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 50 0 0 {name=M74 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {self-bias at its own trip point; M36/M37 8u/4u and M38/M39 8u/4u keep full swing on 17 to 24 ff of drawn wiring} 1420 -820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 50 0 0 {name=M74 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 20 0 0 {name=lm74_0 lab=vdd}
 C {devices/lab_pin.sym} 1880 50 0 0 {name=lm74_1 lab=enable_n}
 C {devices/lab_pin.sym} 1920 80 0 0 {name=lm74_2 lab=clock_supply}
 C {devices/lab_pin.sym} 1920 50 0 0 {name=lm74_3 lab=vdd}
-T {header, off in power-down} 1940 30 0 0 0.2 0.2 {}
+T {header, off in power-down; twice M36} 1940 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 400 0 0 {name=M75 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 370 0 0 {name=lm75_0 lab=clock_n}
 C {devices/lab_pin.sym} 1880 400 0 0 {name=lm75_1 lab=enable_n}

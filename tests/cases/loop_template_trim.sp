@@ -1,0 +1,3 @@
+loop template with the trim
+.include ../trim/trim.spice
+.end

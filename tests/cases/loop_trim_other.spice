@@ -1,0 +1,2 @@
+* another trim, a test case
+.param vtune_trim = {0.123}

@@ -331,13 +331,13 @@ mos n XM35 3    0.13 2 vss data data_n S
 mos p XM42 2    0.13 1 vdd flop_a data S
 mos p XM43 2    0.13 1 flop_a flop_x sample E
 mos p XM45 2    0.13 1 vdd flop_y sample S
-mos p XM48 2    0.13 1 vdd flop_q flop_y S
+mos p XM48 4    0.13 2 vdd flop_q flop_y S
 mos p XM51 0.3  0.13 1 vdd flop_q en S
 mos p XM76 2    0.13 1 vdd flop_b_out flop_q S
-mos p XM78 4    0.13 2 vdd flop_out flop_b_out S
+mos p XM78 8    0.13 4 vdd flop_out flop_b_out S
 mos n XM44 1    0.13 1 vss flop_x data S
-mos n XM47 2    0.13 1 vss flop_b sample S
-mos n XM46 2    0.13 1 flop_b flop_y flop_x E
+mos n XM47 4    0.13 2 vss flop_b sample S
+mos n XM46 4    0.13 2 flop_b flop_y flop_x E
 mos n XM50 2    0.13 1 vss flop_c flop_y S
 mos n XM49 2    0.13 1 flop_c flop_q sample E
 mos n XM77 1    0.13 1 vss flop_b_out flop_q S

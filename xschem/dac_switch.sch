@@ -160,17 +160,17 @@ C {devices/lab_pin.sym} 2420 570 0 0 {name=l313 lab=vdd}
 C {devices/lab_pin.sym} 2380 600 0 0 {name=l314 lab=sample}
 C {devices/lab_pin.sym} 2420 630 0 0 {name=l315 lab=flop_y}
 C {devices/lab_pin.sym} 2420 600 0 0 {name=l316 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 700 0 0 {name=M46 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 700 0 0 {name=M46 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 670 0 0 {name=l317 lab=flop_y}
 C {devices/lab_pin.sym} 2380 700 0 0 {name=l318 lab=flop_x}
 C {devices/lab_pin.sym} 2420 730 0 0 {name=l319 lab=flop_b}
 C {devices/lab_pin.sym} 2420 700 0 0 {name=l320 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 800 0 0 {name=M47 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 800 0 0 {name=M47 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2420 770 0 0 {name=l321 lab=flop_b}
 C {devices/lab_pin.sym} 2380 800 0 0 {name=l322 lab=sample}
 C {devices/lab_pin.sym} 2420 830 0 0 {name=l323 lab=vss}
 C {devices/lab_pin.sym} 2420 800 0 0 {name=l324 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 600 0 0 {name=M48 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 600 0 0 {name=M48 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2620 570 0 0 {name=l325 lab=vdd}
 C {devices/lab_pin.sym} 2580 600 0 0 {name=l326 lab=flop_y}
 C {devices/lab_pin.sym} 2620 630 0 0 {name=l327 lab=flop_q}
@@ -230,7 +230,7 @@ C {devices/lab_pin.sym} 2820 1170 0 0 {name=l369 lab=dclk}
 C {devices/lab_pin.sym} 2780 1200 0 0 {name=l370 lab=enable_n}
 C {devices/lab_pin.sym} 2820 1230 0 0 {name=l371 lab=vss}
 C {devices/lab_pin.sym} 2820 1200 0 0 {name=l372 lab=vss}
-T {retiming flop: dout changes half a period from dclk's rising edge} 2200 520 0 0 0.2 0.2 {}
+T {retiming flop: dout changes half a period from dclk's rising edge; M46-M48 4u so that q rising (two stages) keeps up with q falling (one)} 2200 520 0 0 0.2 0.2 {}
 T {holds flop_q high in power-down} 2800 640 0 0 0.2 0.2 {}
 T {matched output gates, low in power-down, 20 ff each} 2200 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 600 0 0 {name=M60 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -354,13 +354,13 @@ C {devices/lab_pin.sym} 4020 970 0 0 {name=lm76_0 lab=vdd}
 C {devices/lab_pin.sym} 3980 1000 0 0 {name=lm76_1 lab=flop_q}
 C {devices/lab_pin.sym} 4020 1030 0 0 {name=lm76_2 lab=flop_b_out}
 C {devices/lab_pin.sym} 4020 1000 0 0 {name=lm76_3 lab=vdd}
-T {flop output buffer} 4040 980 0 0 0.2 0.2 {}
+T {flop output buffer; M78 8u: flop_out rises as fast as it falls into the 14 um output gate} 4040 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1100 0 0 {name=M77 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4020 1070 0 0 {name=lm77_0 lab=flop_b_out}
 C {devices/lab_pin.sym} 3980 1100 0 0 {name=lm77_1 lab=flop_q}
 C {devices/lab_pin.sym} 4020 1130 0 0 {name=lm77_2 lab=vss}
 C {devices/lab_pin.sym} 4020 1100 0 0 {name=lm77_3 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1000 0 0 {name=M78 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1000 0 0 {name=M78 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4220 970 0 0 {name=lm78_0 lab=vdd}
 C {devices/lab_pin.sym} 4180 1000 0 0 {name=lm78_1 lab=flop_b_out}
 C {devices/lab_pin.sym} 4220 1030 0 0 {name=lm78_2 lab=flop_out}

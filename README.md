@@ -88,12 +88,15 @@ signoff/pending, each row with its reason.
 | `make check` | builds everything, runs the measurement tests (Python and Tcl) and the sequencer bench, then `signoff run` on each configuration in signoff/, and prints signoff/pending (`.ci/run` calls it) |
 | `make trim` | the per-corner trim search (Q 50), which writes trim/trim.spice |
 | `make estimate` | after `make check`, the behavioural loop with each corner's measured tank Q, loop delay and loop pulse, beside the transistor figure of row 3 |
+| `make loop-extracted` | the trim and the whole loop on the drawn core's extraction at every corner (outside CI; 23 to 29 CPU-minutes a loop run in run ext1); results in build/extracted, recorded in sweeps/loop-extracted.md |
 | `make crossed` | each block's shortest bench at the crossed corners (outside CI); results in build/crossed.log, recorded in sweeps/crossed-corners.md |
 | `make layout` | each drawn cell's GDS in build/layout/ from its Magic script in layout/ (part of `make all`); `make layout-plots` redraws doc/plots/CELL_layout.png |
 
 signoff/kresa.toml (kind models) holds the specification's rows on the schematic and the project's own rows;
 signoff/core.toml (kind analog) holds the drawn core's DRC, LVS and extraction, and row 1 and the loop delay
-on its extraction. The loop bench is a Tcl command (scripts/loop_bench.tcl) around benches/loop.sp that finds
+on its extraction. In signoff/kresa.toml the core is its schematic: on the extraction, where every finger is
+a device of its own, a loop run costs about twice the CPU time, which CI's budget does not hold (six loop runs);
+`-D core_layout=build/layout/core.gds` puts the extraction in, as `make loop-extracted` does. The loop bench is a Tcl command (scripts/loop_bench.tcl) around benches/loop.sp that finds
 the DAC's steering pair in the netlist that runs, so that the same bench reads the schematic and the extraction.
 scripts/gds_rppd.py and scripts/layout_png.py are Python, not Tcl, because they use KLayout's API, which has
 no Tcl binding: the first adds the pSD and EXTBlock layers that Magic leaves off the rppd resistors, the second

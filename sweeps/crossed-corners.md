@@ -80,3 +80,33 @@ start-up figures stand. What failed is listed, not mended: the centre with a tri
 (the trim at wake-up, later work in the specification, is what closes it), and the start-up bench's void ratio at
 two crossed corners, whose design reference exists only for the locked corners. Both stand in signoff/pending as
 crossed-corner items.
+
+## Run of f5e2f7f (2026-12-20, 22:05 UTC, `make crossed CROSSED_JOBS=2`)
+
+The cells as committed at f5e2f7f (two-stage preamplifier, drawn core's schematic in the block benches, the
+clock converter's doubled devices, the balanced dout flop), sweeps/crossed.toml with the core's schematic
+(`core_layout` empty) and sweeps/crossed-core.toml with the core's extraction; trim/trim.spice of that commit.
+Output in build/crossed.log and build/crossed-core.log (copied to /work/runs/crossed_run.log).
+
+| corner | figure | value | limit | verdict |
+|---|---|---|---|---|
+| ff_wcs_1v20_27c | tank.f0_mhz, typical trim | 2361.2 MHz | 2437 to 2447 | missed |
+| ss_bcs_1v20_27c | tank.f0_mhz, typical trim | 2531.5 MHz | 2437 to 2447 | missed |
+| ss_1v32_85c | tank.f0_mhz, ss_1v08_85c trim | 2271.8 MHz | 2437 to 2447 | missed |
+| ff_wcs_1v20_27c | tank.q, typical trim | 37.75 (36.5, 39.0) | 40 to 120 | missed |
+| ss_bcs_1v20_27c | tank.q, typical trim | 89.73 | 40 to 120 | met |
+| ss_1v32_85c | tank.q, ss_1v08_85c trim | 45.78 | 40 to 120 | met |
+| all three | tank_trim, trimmed there (Q 50) | 2441.8 to 2442.3 MHz, Q 49.0 to 50.2 (vtune 0.28 to 0.62 V, codes 16 to 22) | 2437 to 2447, 40 to 120 | met |
+| ff_wcs_1v20_27c | startup.ibias_ratio | 1.000 | 0.99 to 1.01 | met |
+| ss_bcs_1v20_27c, ss_1v32_85c | startup.ibias_ratio | no value: the references (28.6 and 28.3 uA) lie outside the bench's 0.9 to 1.1 of the borrowed corner's design current; the three start-up currents agree | 0.99 to 1.01 | missed (void) |
+| ff_wcs, ss_bcs, ss_1v32_85c | dac_source.fundamental_per_peak | 0.3500, 0.3592, 0.3685 | at least 0.39 (this file's copy) | missed, as at the locked corners |
+| ff_wcs, ss_bcs, ss_1v32_85c | dac_source.dout_margin_ps | 143.5, 139.2, 137.6 ps | at least 61 | met |
+| ff_wcs, ss_bcs, ss_1v32_85c | powerdown.idd_ua | 0.77, 0.014, 0.37 uA | at most 20 | met |
+| ff_wcs, ss_bcs, ss_1v32_85c | clock_shaper | ck1 626, 628, 726 mV per side; clk_seq 8 edges running, none stopped, 8 after restart | (no row) | runs |
+| ss_bcs_1v20_27c | comparator.decision_mv, extracted core | 24.12 mV (loop delay 0.840 T) | at least 250 | missed |
+
+What changed since the first run: with the trim now aimed at Q 50, the borrowed trim leaves Q at 37.7 at
+ff_wcs (under 40) instead of 42; the tank still lands when trimmed at the corner. The comparator on the
+extraction misses row 1's level at ss_bcs as it does at the locked ss corner (doc/attempts/comparator_decision.md).
+Nothing else stopped working at a crossed corner. The pending rows kresa-crossed-trim and kresa-crossed-startup
+stand; the comparator's miss is row 1's.

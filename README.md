@@ -29,50 +29,52 @@ and each design failure met, with its cause and fix, in the design notes.
 
 ## Results
 
-Run H is a clean-clone run of `.ci/run` at commit 80e6804 with an empty HOME: both configurations ended
-SIGNOFF OPEN and it exited 0, in 27.5 minutes on 8 cores and 186.5 CPU-minutes (the aim is 180). The core
-(comparator and DAC switches) is drawn and is simulated from its extraction in signoff/core.toml; the loop and
-the other benches of signoff/kresa.toml still simulate the core's schematic, which has had no wire estimates
-since the drawing, because on the extraction the comparator misses row 1 and dclk stops after wake-up (see
-signoff/pending and the design notes). The other blocks are schematics with junction areas from the kit's model
-defaults and estimated wire loads. Open rows, with their reasons, are listed in signoff/pending.
+Run K is a clean-clone run of `.ci/run` at commit 2c83892 with an empty HOME: both configurations ended SIGNOFF
+OPEN and it exited 0, in 39.4 minutes on 8 cores and 221.5 CPU-minutes, against the aim of 30 minutes and 180
+CPU-minutes; two to three other simulations shared the machine during it (run L below, on the final commit
+with nothing else running, gives the budget's figures). The core (comparator and DAC switches) is drawn and is
+simulated from its extraction in signoff/core.toml; the loop and the other benches of signoff/kresa.toml
+simulate the core's schematic, which has had no wire estimates since the drawing: on the extraction a loop run
+costs two to three times the CPU time, and the loop there keeps a record at the ff corners only
+(sweeps/loop-extracted.md, `make loop-extracted`). The other blocks are schematics with junction areas from the
+kit's model defaults and estimated wire loads. Open rows, with their reasons, are listed in signoff/pending.
 
 | row | limit | figure | source, run | status |
 |---|---|---|---|---|
-| comparator_decision (row 1) | at least 250 mV, 40 samples at ss_1v08_m20c, extracted | -351.8 to -179.0 mV (decisions a period late); 237.6 to 342.6 mV on the schematic with 5 fF wire estimates | extracted core, run H; schematic, design notes (Bias reference) | open |
-| loop_delay (project) | 0.76 to 0.84 T | 0.856 (tt), 0.841 (ss_1v08_m20c), 0.880 (ss_1v08_85c), 0.825 and 0.827 T (ff) | extracted core, run H | open |
-| core DRC, LVS, extraction | zero errors, match | clean; core 9649.7 um2; planted layout fault caught by LVS | layout, run H | met |
-| tank_centre | 2437 to 2447 MHz | 2441.6 to 2442.3 MHz | schematic, run H | met |
-| tank_q | 40 to 120 | 49.4 to 50.8 (trim at Q 50) | schematic, run H | met |
-| tank_ringdown | at least 0 dB, 40 samples at ff_1v32_m20c | 23.8 to 31.8 dB | schematic, run H | met |
-| tank_q_mismatch (project) | 40 to 120, 40 samples at tt_1v20_27c | 42.5 to 55.6 | schematic, run H | met |
-| replica (row 3, -6 dBFS) | at least 25 dB | 20.4 (tt), 19.7 (ff_1v32_m20c), 20.3 (ff_1v32_85c); no record at the ss corners | schematic, run H | open |
-| bins 66, 67 at -6 dBFS | printed | -17.9 and -26.5 dBc (tt), -17.2 and -26.0 (ff_1v32_m20c), -17.8 and -26.9 (ff_1v32_85c) | schematic, run H | |
+| comparator_decision (row 1) | at least 250 mV, 40 samples at ss_1v08_m20c, extracted | -321.9 to -172.9 mV over 39 samples (decisions a period late), sample 11 no value; 237.6 to 342.6 mV on the schematic with 5 fF wire estimates | extracted core, run K; schematic, design notes (Bias reference) | open |
+| loop_delay (project) | 0.76 to 0.84 T | 0.853 (tt), 0.841 (ss_1v08_m20c), 0.879 (ss_1v08_85c), 0.825 and 0.826 T (ff) | extracted core, run K | open |
+| core DRC, LVS, extraction | zero errors, match | clean; core 9794.7 um2; planted layout fault caught by LVS | layout, run K | met |
+| tank_centre | 2437 to 2447 MHz | 2441.6 to 2442.3 MHz | schematic, run K | met |
+| tank_q | 40 to 120 | 49.4 to 50.8 (trim at Q 50) | schematic, run K | met |
+| tank_ringdown | at least 0 dB, 40 samples at ff_1v32_m20c | 23.8 to 31.8 dB | schematic, run K | met |
+| tank_q_mismatch (project) | 40 to 120, 40 samples at tt_1v20_27c | 42.5 to 55.6 | schematic, run K | met |
+| replica (row 3, -6 dBFS) | at least 25 dB | 21.85 (tt), 23.89 (ss_1v08_m20c), 20.00 (ff_1v32_m20c), 20.41 (ff_1v32_85c); no record at ss_1v08_85c | schematic, run K | open |
+| bins 66, 67 at -6 dBFS | printed | -19.2 and -30.2 dBc (tt), -21.1 and -33.9 (ss_1v08_m20c), -17.5 and -26.8 (ff_1v32_m20c), -17.9 and -27.3 (ff_1v32_85c) | schematic, run K | |
 | behavioural estimate, row 3 | | 22.1 to 22.4 dB at tt with the pulse measured in the loop (Q 49, 0.81 to 0.87 T); `make estimate` runs it per corner | behavioural loop on the figures of run E (clean-clone .ci/run at commit d7f4d80) | |
-| function_typical (-10 dBFS, tt) | at least 25 dB | 36.0 dB | schematic, run H | met |
-| wakeup | at most 150 ns | 87.2 (tt), 77.2 and 76.3 (ff); no record at the ss corners at -6 dBFS | schematic, run H | open |
-| startup | 0.99 to 1.01 | 1.000 at every corner | schematic, run H | met |
-| active_power | at most 36 mW | 17.0 mW | schematic, run H | met |
-| powerdown_current | at most 20 uA | 6.8 uA at ff_1v32_85c | schematic, run H | met |
+| function_typical (-10 dBFS, tt) | at least 25 dB | 37.4 dB | schematic, run K | met |
+| wakeup | at most 150 ns | 87.2 (tt), 115.0 (ss_1v08_m20c), 77.2 and 76.3 (ff); no record at ss_1v08_85c | schematic, run K | open |
+| startup | 0.99 to 1.01 | 1.000 at every corner | schematic, run K | met |
+| active_power | at most 36 mW | 17.2 mW | schematic, run K | met |
+| powerdown_current | at most 20 uA | 6.9 uA at ff_1v32_85c | schematic, run K | met |
 | model_sndr, model_agreement | 32 dB, 1.5 dB | model not built | | open |
-| sequencer rows | 0 failures, 0 unknown, routed, slack | bench around the model and flow not built; `make seqbench` passes 24 checks | Icarus, run H | open |
-| dac_pulse (project, dac_source bench) | at least 0.40 | 0.351 to 0.362 | schematic, run H | open |
-| dac_history (project, dac_source bench) | -1 to 1% | 2.6 to 7.0% | schematic, run H | open |
-| dac_dout_margin (project) | at least 61 ps | 85.0 to 126.7 ps | schematic, run H | met |
-| dac_pulse_loop (project) | at least 0.40 | 0.355 to 0.362 | schematic, run H | open |
-| dac_history_loop (project) | at most 1% | 4.2 to 8.7% | schematic, run H | open |
-| dac_late_switches (project) | 0 | 0 at tt and the ff corners; no record at the ss corners | schematic, run H | open |
-| applied_level (project) | at most 0.5 dB | 0.06 to 0.13 dB (tt, ff); no record at the ss corners | schematic, run H | open |
-| applied_level_typical (project) | at most 0.5 dB | 0.03 dB | schematic, run H | met |
-| dac_switched (project) | at most 5% | 1.5 to 2.8% (tt, ff); no record at the ss corners | schematic, run H | open |
-| clock_quiet (project) | 0 edges | 0 where the record is read | schematic, run H | open at the ss corners |
-| feedback_sign (project) | at least 0.9 | 0.969 to 0.9995; the planted reversed-DAC fault is caught | schematic, run H | met |
+| sequencer rows | 0 failures, 0 unknown, routed, slack | bench around the model and flow not built; `make seqbench` passes 24 checks | Icarus, run K | open |
+| dac_pulse (project, dac_source bench) | at least 0.40 | 0.350 to 0.362 | schematic, run K | open |
+| dac_history (project, dac_source bench) | -1 to 1% | 2.6 to 7.0% | schematic, run K | open |
+| dac_dout_margin (project) | at least 61 ps | 118.4 to 145.3 ps | schematic, run K | met |
+| dac_pulse_loop (project) | at least 0.40 | 0.352 to 0.362 | schematic, run K | open |
+| dac_history_loop (project) | at most 1% | 4.7 to 8.3% | schematic, run K | open |
+| dac_late_switches (project) | 0 | 1 (tt), 23 (ss_1v08_m20c), 0 and 2 (ff); no record at ss_1v08_85c | schematic, run K | open |
+| applied_level (project) | at most 0.5 dB | 0.03 to 0.27 dB; no record at ss_1v08_85c | schematic, run K | open |
+| applied_level_typical (project) | at most 0.5 dB | 0.02 dB | schematic, run K | met |
+| dac_switched (project) | at most 5% | 1.5 to 2.8% (tt, ff), 9.1% (ss_1v08_m20c); no record at ss_1v08_85c | schematic, run K | open |
+| clock_quiet (project) | 0 edges | 0 where the record is read | schematic, run K | open at ss_1v08_85c |
+| feedback_sign (project) | at least 0.9 | 0.969 to 0.9995; the planted reversed-DAC fault is caught | schematic, run K | met |
 
 The spectrum of the first cut's typical run at -10 dBFS (256 decisions, Hann) is doc/plots/spectrum_tt_m10dbfs.png,
-and the drawn cells are doc/plots/CELL_layout.png. Each loop run takes 10 to 12 CPU-minutes for 235 ns
-(loop_minutes in run H); the comparator's 40 samples on the extraction and its five corners took most of the
-core configuration's 11.6 minutes on 8 cores. Noise is not in these figures: ngspice's devices are silent in
-transient, and no `.noise` estimate has been made yet.
+and the drawn cells are doc/plots/CELL_layout.png. Each loop run took 12.4 to 15.5 CPU-minutes for 235 ns
+(loop_minutes in run K, with the machine shared); the comparator's 40 samples on the extraction and its five
+corners took most of the core configuration's 18.7 minutes. Noise is not in these figures: ngspice's devices
+are silent in transient, and no `.noise` estimate has been made yet.
 
 ## Commands
 
@@ -95,7 +97,7 @@ signoff/pending, each row with its reason.
 signoff/kresa.toml (kind models) holds the specification's rows on the schematic and the project's own rows;
 signoff/core.toml (kind analog) holds the drawn core's DRC, LVS and extraction, and row 1 and the loop delay
 on its extraction. In signoff/kresa.toml the core is its schematic: on the extraction, where every finger is
-a device of its own, a loop run costs about twice the CPU time, which CI's budget does not hold (six loop runs);
+a device of its own, a loop run costs two to three times the CPU time, which CI's budget does not hold (six loop runs);
 `-D core_layout=build/layout/core.gds` puts the extraction in, as `make loop-extracted` does. The loop bench is a Tcl command (scripts/loop_bench.tcl) around benches/loop.sp that finds
 the DAC's steering pair in the netlist that runs, so that the same bench reads the schematic and the extraction.
 scripts/gds_rppd.py and scripts/layout_png.py are Python, not Tcl, because they use KLayout's API, which has

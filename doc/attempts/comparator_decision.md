@@ -149,3 +149,35 @@ latches steer their tails only in part there is a likely reading, not a shown on
 (z3, ck1 0.54 V differential peak to peak against 0.62 V) made things worse, not better. Open: the clock
 swing at the ss corners (clock_shaper), the latch's inner wiring (hold and output straps beside every finger
 of the cross pair), and L3's current against the loop delay's corner spread.
+
+(Later the twice-current latches were taken back, as the README's run H states: they broke the schematic loop at
+ss_1v08_85c, feedback_sign 0.605.)
+
+## 6. The clock shaper's swing at the ss corners (branch cks, commit 741e50c, not merged)
+
+Every CML tail of the clock shaper on a swing loop (a replica half way from vdd to an NMOS diode, so that a
+driver side swings about vdd less one NMOS Vgs), lower driver loads, wider s3 and s2, ck3's 108 um lag load
+removed. The clock shaper bench on the core's schematic at ss_1v08_m20c: ck1 449.7 mV and ck3 483.4 mV per side
+(376.6 and 265.0 mV before), 6.43 mA (4.47 before), 9.54 mA at tt_1v20_27c (7.43). Comparator bench on the
+extraction, nominal sample (runs /work/runs/cks/exp/cmp_fin_CORNER):
+
+| corner | decision | loop delay | before |
+|---|---|---|---|
+| ss_1v08_m20c | -230.8 mV | 0.833 T | -252.5 mV, 0.841 T |
+| ff_1v32_85c | +88.1 mV | 0.776 T | +267.5 mV, 0.826 T |
+
+Trials in the same bench with ideal pulse clocks at ss_1v08_m20c (bench script changed by hand, not kept): rail
+to rail +93.9 mV, vdd to vdd - 0.7 V -94.4 mV, vdd to vdd - 0.5 V -175.6 mV. A swing held at 0.45 vdd decided
+a period late at ff_1v32_85c (-469 mV). So a larger CML clock alone moves row 1 by about 20 mV at ss_1v08_m20c
+and costs 180 mV at ff_1v32_85c; even rail-to-rail clocks leave it at +94 mV. The latch's reset device XM10
+needs its gate well below the outputs less |Vtp| (0.56 V there), which only a rail-to-rail ckn gives. In the
+whole loop on the extraction at ss_1v08_m20c (run /work/runs/cks/loop_ss) the divider now runs and valid rises
+at 124.2 ns, but dac_switch's clock converter still loses dclk after about 40 ns. Not merged: it does not reach
+row 1, and it adds 2 mA at typical.
+
+## Figures of the last whole run
+
+Run K (clean-clone `.ci/run` at commit 2c83892): row 1 on the extraction -321.9 to -172.9 mV over 39 of the 40
+samples at ss_1v08_m20c; sample 11 gives no value (the bench's measurement of the decision's falling edge finds
+none in its window); loop delay 0.853 T at tt_1v20_27c, 0.841 and 0.879 T at the ss corners, 0.825 and 0.826 T
+at the ff corners.

@@ -31,8 +31,9 @@ and each design failure met, with its cause and fix, in the design notes.
 
 Run K is a clean-clone run of `.ci/run` at commit 2c83892 with an empty HOME: both configurations ended SIGNOFF
 OPEN and it exited 0, in 39.4 minutes on 8 cores and 221.5 CPU-minutes, against the aim of 30 minutes and 180
-CPU-minutes; two to three other simulations shared the machine during it (run L below, on the final commit
-with nothing else running, gives the budget's figures). The core (comparator and DAC switches) is drawn and is
+CPU-minutes; two to three other simulations shared the machine during it. Run L, the same at commit 4c22dde
+(README and pending only after K) with one other simulation at a time beside it, gave the same figures in 27.4
+minutes and 180.6 CPU-minutes. The core (comparator and DAC switches) is drawn and is
 simulated from its extraction in signoff/core.toml; the loop and the other benches of signoff/kresa.toml
 simulate the core's schematic, which has had no wire estimates since the drawing: on the extraction a loop run
 costs two to three times the CPU time, and the loop there keeps a record at the ff corners only
@@ -71,9 +72,9 @@ kit's model defaults and estimated wire loads. Open rows, with their reasons, ar
 | feedback_sign (project) | at least 0.9 | 0.969 to 0.9995; the planted reversed-DAC fault is caught | schematic, run K | met |
 
 The spectrum of the first cut's typical run at -10 dBFS (256 decisions, Hann) is doc/plots/spectrum_tt_m10dbfs.png,
-and the drawn cells are doc/plots/CELL_layout.png. Each loop run took 12.4 to 15.5 CPU-minutes for 235 ns
-(loop_minutes in run K, with the machine shared); the comparator's 40 samples on the extraction and its five
-corners took most of the core configuration's 18.7 minutes. Noise is not in these figures: ngspice's devices
+and the drawn cells are doc/plots/CELL_layout.png. Each loop run took 8.5 to 11.7 CPU-minutes for 235 ns
+(loop_minutes in run L); the comparator's 40 samples on the extraction and its five corners took most of the
+core configuration's 12.6 minutes in run L. Noise is not in these figures: ngspice's devices
 are silent in transient, and no `.noise` estimate has been made yet.
 
 ## Commands

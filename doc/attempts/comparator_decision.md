@@ -164,12 +164,19 @@ extraction, nominal sample (runs /work/runs/cks/exp/cmp_fin_CORNER):
 | corner | decision | loop delay | before |
 |---|---|---|---|
 | ss_1v08_m20c | -230.8 mV | 0.833 T | -252.5 mV, 0.841 T |
+| ss_1v08_85c | -209.9 mV | 0.847 T | -70.6 mV, 0.878 T |
+| tt_1v20_27c | -157.9 mV | 0.807 T | -66.1 mV, 0.853 T |
+| ff_1v32_m20c | +443.6 mV | 0.775 T | +396.3 mV, 0.825 T |
 | ff_1v32_85c | +88.1 mV | 0.776 T | +267.5 mV, 0.826 T |
+
+(runs /work/runs/cks/exp/cmp_fin_CORNER at the ss_1v08_m20c and ff_1v32_85c corners, /work/runs/cks/cmp_CORNER at
+the other three; before: /work/runs/cks/exp/cmp_base and cmp_base_CORNER.) The loop delay then misses only at
+ss_1v08_85c, but the 2 mV decision is worse at three corners, since ck3's lead no longer follows the corner.
 
 Trials in the same bench with ideal pulse clocks at ss_1v08_m20c (bench script changed by hand, not kept): rail
 to rail +93.9 mV, vdd to vdd - 0.7 V -94.4 mV, vdd to vdd - 0.5 V -175.6 mV. A swing held at 0.45 vdd decided
 a period late at ff_1v32_85c (-469 mV). So a larger CML clock alone moves row 1 by about 20 mV at ss_1v08_m20c
-and costs 180 mV at ff_1v32_85c; even rail-to-rail clocks leave it at +94 mV. The latch's reset device XM10
+and costs 90 to 180 mV at three other corners; even rail-to-rail clocks leave it at +94 mV. The latch's reset device XM10
 needs its gate well below the outputs less |Vtp| (0.56 V there), which only a rail-to-rail ckn gives. In the
 whole loop on the extraction at ss_1v08_m20c (run /work/runs/cks/loop_ss) the divider now runs and valid rises
 at 124.2 ns, but dac_switch's clock converter still loses dclk after about 40 ns. Not merged: it does not reach

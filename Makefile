@@ -64,11 +64,17 @@ signoff: all
 
 CORNERS := tt_1v20_27c ss_1v08_m20c ss_1v08_85c ff_1v32_m20c ff_1v32_85c
 
+# TRIM_VIEW, TRIM_DIR and TRIM_FILE let loop-extracted trim the extracted core with the same recipe
+TRIM_VIEW ?=
+TRIM_DIR ?= build/trim
+TRIM_FILE ?= trim/trim.spice
+
 trim: all
+	@mkdir -p $(dir $(TRIM_DIR))
 	@for corner in $(CORNERS); do \
-	  signoff sim signoff/kresa.toml trim --corner $$corner --out build/trim/$$corner -j 1 > build/trim_$$corner.log 2>&1 & \
+	  signoff sim signoff/kresa.toml trim $(TRIM_VIEW) --corner $$corner --out $(TRIM_DIR)/$$corner -j 1 > $(TRIM_DIR)_$$corner.log 2>&1 & \
 	done; wait
-	python3 scripts/trim.py --write build/trim
+	python3 scripts/trim.py --write $(TRIM_DIR) --to $(TRIM_FILE)
 
 loop: all
 	signoff sim signoff/kresa.toml loop --corner $(CORNER) --out build/loop/$(CORNER)
@@ -80,18 +86,14 @@ estimate:
 clean:
 	rm -rf build
 
-# The loop on the drawn core's extraction, outside CI (each finger is a device there, about 30 CPU-minutes
-# a loop run): the trim at every corner on the extraction, then the loop with that trim, both input levels
-# at each corner. Results in build/extracted, recorded in sweeps/loop-extracted.md.
+# The loop on the drawn core's extraction, outside CI (each finger is a device there: a loop run took 23 to 38
+# CPU-minutes in sweeps/loop-extracted.md): the trim at every corner on the extraction, then the loop with that
+# trim, both input levels at each corner. Results in build/extracted, recorded in sweeps/loop-extracted.md.
 .PHONY: loop-extracted
 EXTRACTED := -D core_layout=build/layout/core.gds
 
 loop-extracted: all
-	@mkdir -p build/extracted
-	@for corner in $(CORNERS); do \
-	  signoff sim signoff/kresa.toml trim $(EXTRACTED) --corner $$corner --out build/extracted/trim/$$corner -j 1 > build/extracted/trim_$$corner.log 2>&1 & \
-	done; wait
-	python3 scripts/trim.py --write build/extracted/trim --to build/extracted/trim.spice
+	$(MAKE) trim TRIM_VIEW="$(EXTRACTED)" TRIM_DIR=build/extracted/trim TRIM_FILE=build/extracted/trim.spice
 	@for corner in $(CORNERS); do \
 	  KRESA_TRIM=$(CURDIR)/build/extracted/trim.spice signoff sim signoff/kresa.toml loop $(EXTRACTED) --corner $$corner \
 	    --out build/extracted/loop/$$corner -j 1 > build/extracted/loop_$$corner.log 2>&1 & \

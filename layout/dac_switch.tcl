@@ -466,23 +466,23 @@ proc cap {name w cx cy} {
     move n [g [expr {$cy - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]]um
     select clear
 }
-# the nearest x east of x0 that is 0.5 um from every Metal4 column so far
+# x is 0.5 um from every Metal4 column so far
+proc colfree {x} {
+    foreach c $::m4cols {if {abs($c - $x) < 0.5} {return 0}}
+    return 1
+}
+# the nearest free x east of x0, taken
 proc freecol {x0} {
     set x $x0
-    while 1 {
-        set ok 1
-        foreach c $::m4cols {if {abs($c - $x) < 0.5} {set ok 0; break}}
-        if {$ok} {lappend ::m4cols $x; return $x}
-        set x [expr {$x + 0.05}]
-    }
+    while {![colfree $x]} {set x [expr {$x + 0.05}]}
+    lappend ::m4cols $x
+    return $x
 }
-# the free x nearest x0 on either side, for a tab that must stay under its plate
+# the free x nearest x0 on either side, taken: for a tab that must stay under its plate
 proc nearcol {x0} {
     for {set k 0} {$k < 200} {incr k} {
         foreach x [list [expr {$x0 + 0.05 * $k}] [expr {$x0 - 0.05 * $k}]] {
-            set ok 1
-            foreach c $::m4cols {if {abs($c - $x) < 0.5} {set ok 0; break}}
-            if {$ok} {lappend ::m4cols $x; return $x}
+            if {[colfree $x]} {lappend ::m4cols $x; return $x}
         }
     }
     error "no free Metal4 column within 10 um of $x0"

@@ -336,7 +336,7 @@ T {ac coupling: duty set by the next stage} 1420 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 -800 0 0 {name=R3 w=0.5e-6 l=38e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -830 0 0 {name=lr3_0 lab=clock_n}
 C {devices/lab_pin.sym} 1400 -770 0 0 {name=lr3_1 lab=clock_coupled}
-T {self-bias at its own trip point; M36/M37 8u/4u and M38/M39 8u/4u keep full swing on 17 to 24 ff of drawn wiring} 1420 -820 0 0 0.2 0.2 {}
+T {self-bias at its own trip point; M36/M37 and M38/M39 8u/4u, twice the first cut, for 17 to 24 ff of drawn wiring (dclk stopped on the extraction at 4u/2u)} 1420 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 50 0 0 {name=M74 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1920 20 0 0 {name=lm74_0 lab=vdd}
 C {devices/lab_pin.sym} 1880 50 0 0 {name=lm74_1 lab=enable_n}
@@ -354,7 +354,7 @@ C {devices/lab_pin.sym} 4020 970 0 0 {name=lm76_0 lab=vdd}
 C {devices/lab_pin.sym} 3980 1000 0 0 {name=lm76_1 lab=flop_q}
 C {devices/lab_pin.sym} 4020 1030 0 0 {name=lm76_2 lab=flop_b_out}
 C {devices/lab_pin.sym} 4020 1000 0 0 {name=lm76_3 lab=vdd}
-T {flop output buffer; M78 8u: flop_out rises as fast as it falls into the 14 um output gate} 4040 980 0 0 0.2 0.2 {}
+T {flop output buffer; M78 8u: flop_out's rise into the 14 um output gate sets dout's falling edge, the later one at 4u} 4040 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1100 0 0 {name=M77 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4020 1070 0 0 {name=lm77_0 lab=flop_b_out}
 C {devices/lab_pin.sym} 3980 1100 0 0 {name=lm77_1 lab=flop_q}

@@ -773,7 +773,7 @@ clock_gate_n, clock_coupled and clock_n, netlist trial) kept dclk toggling to 80
 
 Fix: the six converter devices twice as wide in the cell (M68, M36, M38 8 um; M69, M37, M39 4 um) and the
 header M74 with them (16 um), drawn in dac_switch; its DC current at tt_1v20_27c rises from 0.74 to 0.98 mA
-(operating point of the cell alone, /work/runs/conv). On the extraction dclk now runs through the whole record
+(operating point of the cell's schematic alone, /work/runs/conv). On the extraction dclk now runs through the whole record
 at tt_1v20_27c and at both ff corners (run /work/runs/ext1, sweeps/loop-extracted.md). At the ss corners it
 still stops, with the clock shaper's divider: see "The loop on the extracted core".
 
@@ -781,7 +781,8 @@ still stops, with the clock shaper's divider: see "The loop on the extracted cor
 
 Failure: dout's two edges sat at different distances from dclk's rising edge: at 0.39 and 0.62 T at
 tt_1v20_27c, 0.41 and 0.77 T at ss_1v08_m20c, 0.43 and 0.60 T at ff_1v32_85c (dac_switch alone, data settled
-0.45 T after ck1's edge, 150 ohm clock source, 20 fF on dout and dclk; scratch bench /work/runs/flop). The loop
+0.45 T after ck1's edge, 150 ohm clock source, 20 fF on dout and dclk; the cell's schematic in a scratch bench,
+/work/runs/flop). The loop
 on the extraction lost its record where a late decision pushed one edge within 0.2 T of dclk (run ext1).
 Cause: in the TSPC flop q falls one stage after sample rises (through M49/M50) but rises two stages after it
 (flop_y falls through M46/M47, then M48 pulls q up), and the buffer's pull-up M78 (4 um) was slower into the
@@ -839,6 +840,6 @@ divider and dac_switch's clock converter were sized for at the edge of working.
 Also seen: the extraction's own trim sets dac_phase 25 to 51 degrees earlier than the schematic's (the
 switching instant is later), and with it the loop's pulse reads 0.369 to 0.377 at the ff corners.
 Cost: every finger is a device of its own in the extraction (408 NMOS and 92 PMOS where the schematic has 92
-multi-finger devices), and a loop run takes 23 to 38 CPU-minutes against 12 to 14 for the schematic under the
-same load (runs ext1, ext2 and /work/runs/sch3), so signoff/kresa.toml keeps the core's schematic for CI.
+multi-finger devices), and a loop run took 23 to 38 CPU-minutes against 12.4 to 14.1 for the schematic's runs
+beside them (runs ext1, ext2 and /work/runs/sch3), so signoff/kresa.toml keeps the core's schematic for CI.
 Not fixed: the comparator's speed on the extraction and the clocks at the ss corners.

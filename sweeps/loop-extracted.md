@@ -12,9 +12,10 @@ corner. Results land in build/extracted; the runs below were made by hand with t
 
 Magic writes every finger of a multi-finger device as a device of its own: the extracted core holds 408 NMOS,
 92 PMOS, 21 rppd and 5 MIM devices with 1086 wiring capacitors, where its schematic has 92 multi-finger
-devices. A loop run on the extraction took 23.3 to 29.1 CPU-minutes (loop_minutes, run ext1, 10 to 12 jobs on
-8 cores) against 10 to 12 on the schematic. CI runs the loop six times (five corners at -6 dBFS, and tt at -10
-dBFS), which on the extraction is about 150 CPU-minutes for the loop alone, against CI's aim of 180
+devices. A loop run on the extraction took 23.3 to 37.8 CPU-minutes (loop_minutes, runs ext1 and ext2, 8 to 12
+jobs on 8 cores); schematic loop runs made beside them took 12.4 to 14.1 (runs /work/runs/sch3, one at a heavier
+load 23.0), and 8.5 to 11.7 in CI run L. CI runs the loop six times (five corners at -6 dBFS, and tt at -10
+dBFS), which on the extraction would be 140 to 230 CPU-minutes for the loop alone, against CI's aim of 180
 CPU-minutes in all and its 120-minute stop on a 2-core machine. signoff/kresa.toml therefore simulates the
 core's schematic; pending row kresa-core says so.
 

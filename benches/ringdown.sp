@@ -4,9 +4,12 @@ ringdown: trimmed tank kicked through the input source, then left to ring
 .include ../build/xschem/gm.spice
 .include ../build/xschem/tank.spice
 .include ../build/xschem/preamp.spice
+.include ../build/xschem/cml_latch.spice
 .include ../build/xschem/dac_switch.spice
+.include ../spice/core.spice
 .include ../build/xschem/dac_source.spice
 .include ../spice/inductor.spice
+.include ../spice/kresa.spice
 
 .param vdd=1.2 corner_index=0
 .include ../trim/trim.spice
@@ -17,53 +20,13 @@ ringdown: trimmed tank kicked through the input source, then left to ring
 .param q_trial = {q_trim}
 .param kick = 0.12
 
-vsupply vdd 0 {vdd}
-
-* enables and trim through 1 k
-ven enable_source 0 {vdd}
-ren enable_source en 1k
-vtune tune_source 0 {vtune_used}
-rtune tune_source vtune 1k
-vq0 q0_source 0 {vdd*(floor(q_trial/1)%2)}
-vq1 q1_source 0 {vdd*(floor(q_trial/2)%2)}
-vq2 q2_source 0 {vdd*(floor(q_trial/4)%2)}
-vq3 q3_source 0 {vdd*(floor(q_trial/8)%2)}
-vq4 q4_source 0 {vdd*(floor(q_trial/16)%2)}
-vq5 q5_source 0 {vdd*(floor(q_trial/32)%2)}
-rq0 q0_source q0 1k
-rq1 q1_source q1 1k
-rq2 q2_source q2 1k
-rq3 q3_source q3 1k
-rq4 q4_source q4 1k
-rq5 q5_source q5 1k
+.include ../benches/tank_macro.spice
 
 * kick through 100 ohm differential
 vsp sp 0 pulse(0 {kick/2} 1n 30p 30p 100p 1)
 vsn sn 0 pulse(0 {-kick/2} 1n 30p 30p 100p 1)
 rsp sp inp 50
 rsn sn inn 50
-
-xbias vdd 0 en bias_ok vcm ib_gm ib_q ib_cmp ib_clk ib_dac ib_ipk ib_sw bias
-xgm vdd 0 inp inn vcm ib_gm en tp tn gm
-xtank vdd 0 tp tn vtune q0 q1 q2 q3 q4 q5 en ib_q tank
-xinductor tp tn vdd inductor
-
-* comparator input and dac switch on the tank, decision and clock held static
-xpreamp vdd 0 tp tn preamp_outp preamp_outn ib_cmp vbn preamp
-vdecision_high decision_high 0 {vdd}
-vdecision_low decision_low 0 {vdd-0.4}
-rdp decision_high dp 1k
-rdn decision_low dn 1k
-rckp decision_high ckp 1k
-rckn decision_low ckn 1k
-xswitch vdd 0 en ib_sw dp dn ckp ckn isrc tp tn dout dclk dac_switch
-cdout dout 0 20f
-cdclk dclk 0 20f
-vdac_sin dac_source 0 0
-rdac_sin dac_source dac_sin 50
-xsource vdd 0 en dac_sin ib_dac ib_ipk isrc dac_source
-
-xload_clk_main ib_clk ib_clk 0 0 sg13_lv_nmos w=4u l=0.3u ng=2 m=1
 
 .include ../scripts/ringdown_measure.spice
 .end

@@ -30,6 +30,10 @@ CORNERS = [
     ("ff_1v32_85c", 4, "ff", 1.32, 85, "bcs", "bcs"),
 ]
 
+# cells that the tank bench includes for a run by hand; under signoff they come from its netlist
+CELLS = ["bias", "gm", "tank", "preamp", "cml_latch", "dac_switch", "dac_source"]
+CELL_FILES = ["../spice/core.spice"]
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -144,7 +148,7 @@ def bench_body():
         include = re.match(r"\.include\s+(\S+)", line.strip())
         if include:
             target = include.group(1)
-            if target.startswith("../build/xschem/") or target.endswith("trim.spice"):
+            if target.startswith("../build/xschem/") or target in CELL_FILES or target.endswith("trim.spice"):
                 continue
             line = ".include " + str((BENCH.parent / target).resolve())
         if line.strip().lower() == ".end":
@@ -167,8 +171,10 @@ def deck_text(corner, vtune, code):
             ".option method=gear reltol=1e-4",
             f".temp {temp}",
         ]
-        for cell in ["bias", "gm", "tank", "preamp", "dac_switch", "dac_source"]:
+        for cell in CELLS:
             lines.append(cell_text(cell))
+        for path in CELL_FILES:
+            lines.append((BENCH.parent / path).resolve().read_text())
     lines += bench_body()
     lines += [f".param vdd={vdd} corner_index={index}", f".param vtune_trim={vtune:.4f} q_code={code}", ".end"]
     return "\n".join(lines) + "\n"

@@ -9,7 +9,11 @@ xsource vdd vss en dac_sin ib_dac ib_ipk isrc dac_source
 xclock vdd vss en clk_sin ib_clk stop ck1p ck1n ck3p ck3n clk_seq clock_shaper
 xsequencer vdd vss en bias_ok clk_seq en_gm en_q valid stop sequencer_io
 
-* estimated wire loads
+xwires vss tp tn ck1p ck1n ck3p ck3n isrc kresa_wires
+.ends
+
+* estimated wire loads of the macro's routing, also placed by the tank benches
+.subckt kresa_wires vss tp tn ck1p ck1n ck3p ck3n isrc
 xwire_tp tp vss cparasitic c=30f
 xwire_tn tn vss cparasitic c=30f
 xwire_ck1p ck1p vss cparasitic c=15f

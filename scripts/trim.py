@@ -47,7 +47,8 @@ class TrimError(Exception):
 
 
 def phase_deck(phase, input_phase, vdd):
-    """Clock shaper, core and dac_source with the loop run's sources; the switch drains on the tank as in the loop.
+    """Clock shaper, core and dac_source with the loop run's sources and the macro's wire estimates; the switch
+    drains on the tank as in the loop.
 
     The comparator input is a sine at fs/4, so the decisions run ++-- and half the periods follow a change, as
     near the loop's mix as a fixed pattern gets; the pulse's peak then reads between its two groups.
@@ -57,6 +58,7 @@ def phase_deck(phase, input_phase, vdd):
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {ROOT}/spice/inductor.spice
+.include {ROOT}/spice/kresa.spice
 .param f_clock=3.256e9 clock_amplitude=0.4 dac_amplitude=0.3
 vvdd vdd 0 {vdd}
 ven en_drive 0 pulse(0 {vdd} 1n 200p 200p 1 2)
@@ -79,7 +81,7 @@ xbias vdd 0 en bias_ok vcm ib_gm ib_q ib_cmp ib_clk ib_dac ib_ipk ib_sw bias
 xclock vdd 0 en clk_sin ib_clk stop ck1p ck1n ck3p ck3n clk_seq clock_shaper
 xcore vdd 0 en inp inn ck1p ck1n ck3p ck3n ib_cmp ib_sw isrc tp tn dout dclk core
 xsource vdd 0 en dac_sin ib_dac ib_ipk isrc dac_source
-xwire_isrc isrc 0 cparasitic c=10f
+xwires 0 tp_feed tn_feed ck1p ck1n ck3p ck3n isrc kresa_wires
 cdout dout 0 20f
 cdclk dclk 0 20f
 .control

@@ -843,3 +843,24 @@ Cost: every finger is a device of its own in the extraction (408 NMOS and 92 PMO
 multi-finger devices), and a loop run took 23 to 38 CPU-minutes against 12.4 to 14.1 for the schematic's runs
 beside them (runs ext1, ext2 and /work/runs/sch3), so signoff/kresa.toml keeps the core's schematic for CI.
 Not fixed: the comparator's speed on the extraction and the clocks at the ss corners.
+
+## Tank centre in the macro
+
+Failure: with the recorded trim the tank in the macro centred 18 to 22 MHz low at every corner: 2420.3 to
+2423.9 MHz on the drawn core's extraction and 2423.0 to 2426.3 MHz on the core's schematic (runs
+/work/runs/t0_drawn and t0_sch), while the tank rows read 2441.6 to 2442.3 MHz. Every loop run had its noise
+notch near 834 MHz instead of 814 MHz.
+Cause: benches/tank.sp, on which both the trim search and the tank rows run, loaded tp and tn with the
+preamplifier and dac_switch but not with the macro's 30 fF wire estimate on each node, nor with the core's
+latches or the drawn core's wiring. The rows were judged on the circuit that the trim was searched on, so they
+returned its target.
+Fix: the tank and ring-down decks share benches/tank_macro.spice, which places the core (its schematic, or its
+extraction where the configuration draws it) and the macro's wire estimates (kresa_wires in spice/kresa.spice),
+and the trim was searched again at every corner (run /work/runs/trim_sch). It is searched in signoff/kresa.toml,
+on the core's schematic, because its dac_phase column must suit the loop that CI runs there. The drawn core's
+wiring takes 2.4 to 2.7 MHz more, so with that trim the drawn core centres at 2439.1 to 2439.8 MHz with Q 48.3
+to 50.2 (tank_centre_drawn_core and tank_q_drawn_core in signoff/core.toml, run /work/runs/t1_drawn); `make
+loop-extracted` searches the extraction's own trim on the same deck.
+Also seen: in that deck the core's latches need a held decision. Left alone, the operating point puts L1 on its
+symmetric, metastable solution, and the tank read Q 64 instead of 49 at ff_1v32_85c on the schematic; L1 and L3
+are held now, and the deck prints no figure unless L2 follows L1 and the sink pulls tp below tn.

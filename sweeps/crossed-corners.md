@@ -110,3 +110,19 @@ ff_wcs (under 40) instead of 42; the tank still lands when trimmed at the corner
 extraction misses row 1's level at ss_bcs as it does at the locked ss corner (doc/attempts/comparator_decision.md).
 Nothing else stopped working at a crossed corner. The pending rows kresa-crossed-trim and kresa-crossed-startup
 stand; the comparator's miss is row 1's.
+
+## Run crossed2: the tank loaded as in the macro
+
+The tank and tank_trim benches alone (`signoff sim sweeps/crossed.toml tank tank_trim --out /work/runs/crossed2
+-j 6`) after the tank deck came to place the core and the macro's wire estimates on tp and tn, with the trim
+searched again on that deck (trim/trim.spice of the commit "Trim searched again on the tank as the macro loads it").
+The other benches do not read the tank or the trim's tank columns and were not run again.
+
+| corner | borrowed trim: f0, Q | trimmed there: f0, Q, vtune, code |
+|---|---|---|
+| ff_wcs_1v20_27c | 2360.0 MHz, 37.62 (missed, both) | 2442.0 MHz, 50.08, 0.498 V, 22 |
+| ss_bcs_1v20_27c | 2532.4 MHz (missed), 89.90 | 2442.2 MHz, 49.56, 0.298 V, 16 |
+| ss_1v32_85c | 2274.3 MHz (missed), 46.10 | 2442.3 MHz, 48.95, 0.652 V, 21 |
+
+The findings of the run of f5e2f7f stand: a borrowed trim misses the centre by 3 to 7% and leaves Q at 37.6 at
+ff_wcs, and a trim made at the corner lands.

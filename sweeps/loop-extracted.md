@@ -54,8 +54,9 @@ Runs /work/runs/trim_ext/CORNER; the trim file /work/runs/trim_ext/trim.spice.
 | ff_1v32_m20c | 0.399 V | 10 | 2441.7 MHz | 49.63 | 126.1 (153.7) | 122.7 uA |
 | ff_1v32_85c | 0.455 V | 7 | 2441.6 MHz | 50.73 | 122.4 (154.0) | 148.7 uA |
 
-The tank's trim does not move (the core's drawn wiring on tp and tn is small beside the tank); the DAC's phase
-moves with the later switching. The ss figures come from a loop whose clocks stop (run ext1), so their
+The tank's columns equal the schematic's because the tank bench of that commit did not place the core at all,
+nor the macro's wire estimates on tp and tn, so in runs ext1 to ext3 the tank centred about 20 MHz low (design
+notes, "Tank centre in the macro"); the DAC's phase moves with the later switching. The ss figures come from a loop whose clocks stop (run ext1), so their
 dac_phase and Ipk are not a trim that works.
 
 ## Run ext2: cells of commit c3820e0 with the extraction's trim (run trim_ext)
@@ -86,3 +87,41 @@ of run trim_ext. tt_1v20_27c, runs /work/runs/ext3/tt_1v20_27c.
 | corner | input | result |
 |---|---|---|
 | tt_1v20_27c | -10 dBFS | no record: dout crosses 17.7 ps from a dclk edge |
+
+## Run trim_ext2: the trim on the extraction, with the tank loaded as in the macro
+
+The tank deck places the core (here its extraction) and the macro's wire estimates (commit of "Tank benches load
+the tank as the macro does"), and the phase deck the macro's clock and isrc wire estimates. Runs
+/work/runs/trim_ext2/CORNER, the trim file /work/runs/trim_ext2.spice; the recorded trim (trim/trim.spice, core's
+schematic, run /work/runs/trim_sch) in brackets.
+
+| corner | vtune | code | f0 | Q | dac_phase | Ipk |
+|---|---|---|---|---|---|---|
+| tt_1v20_27c | 0.394 V (0.391) | 21 (20) | 2442.0 MHz | 50.95 | 123.8 (155.3) | 97.8 uA |
+| ss_1v08_m20c | 0.328 V (0.324) | 43 (42) | 2442.0 MHz | 50.55 | 131.7 (180.4) | 54.8 uA |
+| ss_1v08_85c | 0.417 V (0.412) | 33 (33) | 2442.1 MHz | 49.99 | 109.6 (164.6) | 65.2 uA |
+| ff_1v32_m20c | 0.415 V (0.413) | 10 (10) | 2441.7 MHz | 49.16 | 125.4 (154.8) | 121.6 uA |
+| ff_1v32_85c | 0.475 V (0.473) | 7 (7) | 2441.6 MHz | 50.44 | 121.8 (154.1) | 148.0 uA |
+
+The drawn core's wiring asks 2 to 5 mV more vtune than the schematic (2.4 to 2.7 MHz). The ss figures again come
+from clocks that stop on the extraction, so their dac_phase and Ipk are not a trim that works.
+
+## Run ext4: the tank centred in the macro, with the extraction's trim (run trim_ext2)
+
+`KRESA_TRIM=/work/runs/trim_ext2.spice signoff sim signoff/kresa.toml loop -D core_layout=build/layout/core.gds
+--corner C --out /work/runs/ext4/C -j 1`, all five corners side by side, with up to six other loop runs on 8 cores.
+
+| corner | input | replica | bins 66 / 67 | dout margin | pulse | history | late switches | valid | power | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1v20_27c | -6 dBFS | fails: dout crosses 27.2 ps from a dclk rising edge, no record | | | | | | | | |
+| tt_1v20_27c | -10 dBFS | fails: dout crosses 57.4 ps from a dclk rising edge, no record | | | | | | | | |
+| ff_1v32_m20c | -6 dBFS | 20.41 dB | -18.42 / -24.21 dBc | 135.0 ps | 0.3698 | 7.63% | 2 | 76.9 ns | 23.8 mW | 19.6 min |
+| ff_1v32_m20c | -10 dBFS | 33.49 dB | -30.87 / -41.13 dBc | 135.4 ps | 0.3739 | 5.02% | 2 | 76.9 ns | 23.7 mW | 21.7 min |
+| ff_1v32_85c | -6 dBFS | 17.47 dB | -15.96 / -19.82 dBc | 133.2 ps | 0.3747 | 3.93% | 3 | 74.8 ns | 28.0 mW | 19.3 min |
+| ff_1v32_85c | -10 dBFS | 27.40 dB | -24.56 / -38.55 dBc | 124.0 ps | 0.3775 | 1.57% | 8 | 74.8 ns | 28.0 mW | 21.3 min |
+| ss_1v08_m20c | both | fails: dclk's last rising edge at 44 ns, clk_seq's at 86 ns, valid never rises | | | | | | | | |
+| ss_1v08_85c | both | fails: three rising dclk edges in the run, the last at 131 ns, so no bitstream | | | | | | | | |
+
+With the tank centred, the ff corners read 17.5 and 20.4 dB at -6 dBFS, as the schematic's loop does (17.7 dB
+at both, README); bins 66 and 67 no longer sit in the tank's notch. The loop on the drawn core fails at three of the
+five corners as in runs ext1 to ext3.

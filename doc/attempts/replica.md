@@ -39,9 +39,19 @@ history 7.0%), 21.57 dB at ff_1v32_m20c (0.364, 8.1%), 19.63 dB at ff_1v32_85c (
 tt_1v20_27c 31.70 dB. At the ss corners dout's crossings still came within 57 ps of a dclk edge, so no record.
 The clean-clone run of `.ci/run` at the Q 50 trim (run E) is in the README's table of results.
 
+## 5. The tank centred in the macro
+
+Not an attempt at the row: the trim was searched again on the tank as the macro loads it (design notes, "Tank
+centre in the macro"), which moved the tank about 20 MHz up to 2442 MHz in every loop run. Bins 66 and 67 (840 and
+852 MHz) had sat in the tank's noise notch and now rise, so the row falls: 18.24 dB at tt_1v20_27c, 17.51 at
+ss_1v08_m20c, 17.75 at ff_1v32_m20c and 17.72 at ff_1v32_85c, bin 66 at -14.8 to -15.9 dBc, no record at
+ss_1v08_85c (dout 7.1 ps from a dclk edge); -10 dBFS at tt_1v20_27c 33.65 dB (schematic, run N in the README). On
+the drawn core with its own trim the ff corners read 20.41 and 17.47 dB (run ext4, sweeps/loop-extracted.md).
+
 ## Where it stands
 
-Best figure 25.2 dB at ff_1v32_85c in the first cut, 22 to 23 dB at tt_1v20_27c in every attempt. The row follows
+Best figure 25.2 dB at ff_1v32_85c in the first cut, 22 to 23 dB at tt_1v20_27c in attempts 1 to 4, all with the
+tank about 20 MHz low; with the tank centred, 17.5 to 18.2 dB at the four corners with a record. The row follows
 the pulse's fundamental in the loop (0.36 to 0.37 against the plan's 0.407), which the DAC's own attempts
 (doc/attempts/dac_pulse_loop.md) have not raised: the isrc node's swing and capacitance, and L3's output moving on
 the pulse's top, are what hold it.

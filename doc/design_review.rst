@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before circuit work in two rounds, by working concrete cases through it. The first
 round (R1 to R12) read the specification and the plan; the second (R13 to R20) read the first transistor
 cut, the clean-clone run of ``.ci/run`` at commit 9331127 and the changed plan, and a further case (S1)
-came from a second reading of the plan. Each case below names the test or run that covers it and its
-result now. Figures are from the schematic on transistors; the runs are named in the README's table of
+came from a second reading of the plan; S2 came from a check of the trim in the macro. Each case below
+names the test or run that covers it and its result now. Figures are from the schematic on transistors; the runs are named in the README's table of
 results (run E is the clean-clone run of ``.ci/run`` that closes this round).
 
 .. list-table::
@@ -73,7 +73,8 @@ results (run E is the clean-clone run of ``.ci/run`` that closes this round).
      - The sequencer had no reset on a supply ramp with en high.
      - High
      - reset = not en or not bias_ok through a two-stage synchroniser; make seqbench.
-     - make seqbench: 24 passed; the bench around the model is pending.
+     - make seqbench: 24 passed, from a falling edge of en; with en and bias_ok low from time zero the
+       outputs stay unknown (sequencer_reset in signoff/pending).
    * - R9
      - dout had no defined capture point.
      - Medium
@@ -157,3 +158,8 @@ results (run E is the clean-clone run of ``.ci/run`` that closes this round).
      - High
      - Budget 0.80 T from tank to switching, preamplifier included (see R17).
      - As R17.
+   * - S2
+     - The trim's tank bench lacked the macro's wire loads and latches: the macro's tank centred 20 MHz low.
+     - High
+     - Tank decks load tp and tn as the macro does; trim searched again.
+     - Drawn core, extracted: 2439.1 to 2439.8 MHz.

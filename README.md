@@ -29,47 +29,51 @@ and each design failure met, with its cause and fix, in the design notes.
 
 ## Results
 
-Run K is a clean-clone run of `.ci/run` at commit 2c83892 with an empty HOME: both configurations ended SIGNOFF
-OPEN and it exited 0, in 39.4 minutes on 8 cores and 221.5 CPU-minutes, against the aim of 30 minutes and 180
-CPU-minutes; two to three other simulations shared the machine during it. Run L, the same at commit 4c22dde
-(README and pending only after K) with one other simulation at a time beside it, gave the same figures in 27.4
-minutes and 180.6 CPU-minutes. The core (comparator and DAC switches) is drawn and is
-simulated from its extraction in signoff/core.toml; the loop and the other benches of signoff/kresa.toml
-simulate the core's schematic, which has had no wire estimates since the drawing: on the extraction a loop run
-costs two to three times the CPU time, and the loop there keeps a record at the ff corners only
-(sweeps/loop-extracted.md, `make loop-extracted`). The other blocks are schematics with junction areas from the
-kit's model defaults and estimated wire loads. Open rows, with their reasons, are listed in signoff/pending.
+Run N is a clean-clone run of `.ci/run` at commit RUNCOMMIT with an empty HOME: both configurations ended
+SIGNOFF OPEN and it exited 0, in RUNMINUTES minutes on 8 cores and RUNCPU CPU-minutes, against the aim of 30 minutes
+and 180 CPU-minutes. The core (comparator and DAC switches) is drawn and is simulated from its extraction in
+signoff/core.toml. The loop and the other benches of signoff/kresa.toml simulate the core's schematic, which has
+had no wire estimates since the drawing, because on the extraction a loop run costs two to three times the CPU
+time. The drawn core is the product, and on its extraction the loop fails at three of the five corners (`make
+loop-extracted`, runs ext1 to ext4 in sweeps/loop-extracted.md): at tt_1v20_27c dout crosses 17.2 to 57.4 ps from
+a dclk rising edge, so no record can be read, and at both ss corners dclk stops and no bitstream comes out. The
+rows below give both views where they differ. The other blocks are schematics with junction areas from the kit's
+model defaults and estimated wire loads. The recorded trim (trim/trim.spice) is searched on the tank as the macro
+loads it in signoff/kresa.toml, with the core's schematic; on the drawn core it leaves the tank 2.4 to 2.7 MHz
+lower. Open rows, with their reasons, are listed in signoff/pending.
 
 | row | limit | figure | source, run | status |
 |---|---|---|---|---|
-| comparator_decision (row 1) | at least 250 mV, 40 samples at ss_1v08_m20c, extracted | -321.9 to -172.9 mV over 39 samples (decisions a period late), sample 11 no value; 237.6 to 342.6 mV on the schematic with 5 fF wire estimates | extracted core, run K; schematic, design notes (Bias reference) | open |
-| loop_delay (project) | 0.76 to 0.84 T | 0.853 (tt), 0.841 (ss_1v08_m20c), 0.879 (ss_1v08_85c), 0.825 and 0.826 T (ff) | extracted core, run K | open |
-| core DRC, LVS, extraction | zero errors, match | clean; core 9794.7 um2; planted layout fault caught by LVS | layout, run K | met |
-| tank_centre | 2437 to 2447 MHz | 2441.6 to 2442.3 MHz | schematic, run K | met |
-| tank_q | 40 to 120 | 49.4 to 50.8 (trim at Q 50) | schematic, run K | met |
-| tank_ringdown | at least 0 dB, 40 samples at ff_1v32_m20c | 23.8 to 31.8 dB | schematic, run K | met |
-| tank_q_mismatch (project) | 40 to 120, 40 samples at tt_1v20_27c | 42.5 to 55.6 | schematic, run K | met |
-| replica (row 3, -6 dBFS) | at least 25 dB | 21.85 (tt), 23.89 (ss_1v08_m20c), 20.00 (ff_1v32_m20c), 20.41 (ff_1v32_85c); no record at ss_1v08_85c | schematic, run K | open |
-| bins 66, 67 at -6 dBFS | printed | -19.2 and -30.2 dBc (tt), -21.1 and -33.9 (ss_1v08_m20c), -17.5 and -26.8 (ff_1v32_m20c), -17.9 and -27.3 (ff_1v32_85c) | schematic, run K | |
+| comparator_decision (row 1) | at least 250 mV, 40 samples at ss_1v08_m20c, extracted | -321.9 to -172.9 mV over 39 samples (decisions a period late), sample 11 no value; 237.6 to 342.6 mV on the schematic with 5 fF wire estimates | extracted core, run N; schematic, design notes (Bias reference) | open |
+| loop_delay (project) | 0.76 to 0.84 T | 0.853 (tt), 0.841 (ss_1v08_m20c), 0.879 (ss_1v08_85c), 0.825 and 0.826 T (ff) | extracted core, run N | open |
+| core DRC, LVS, extraction | zero errors, match | clean; core 9794.7 um2; planted layout fault caught by LVS | layout, run N | met |
+| tank_centre | 2437 to 2447 MHz | 2441.9 to 2442.3 MHz | schematic, run N | met |
+| tank_centre_drawn_core (project) | 2437 to 2447 MHz | 2439.1 to 2439.8 MHz with the recorded trim | extracted core, run N | met |
+| tank_q | 40 to 120 | 49.3 to 50.9 (trim at Q 50) | schematic, run N | met |
+| tank_q_drawn_core (project) | 40 to 120 | 48.3 to 50.2 with the recorded trim | extracted core, run N | met |
+| tank_ringdown | at least 0 dB, 40 samples at ff_1v32_m20c | 23.8 to 31.8 dB | schematic, run N | met |
+| tank_q_mismatch (project) | 40 to 120, 40 samples at tt_1v20_27c | 42.5 to 55.4 | schematic, run N | met |
+| replica (row 3, -6 dBFS) | at least 25 dB | schematic: 18.24 (tt), 17.51 (ss_1v08_m20c), 17.75 (ff_1v32_m20c), 17.72 (ff_1v32_85c), fails at ss_1v08_85c (dout 7.1 ps from a dclk edge, no record); drawn core: 20.41 and 17.47 dB at the ff corners, fails at tt_1v20_27c (dout 27.2 ps from a dclk edge, no record) and at both ss corners (dclk stops, no bitstream) | schematic, run N; extracted core, run ext4 | open |
+| bins 66, 67 at -6 dBFS | printed | -15.9 and -23.5 dBc (tt), -14.8 and -26.1 (ss_1v08_m20c), -15.5 and -22.9 (ff_1v32_m20c), -15.5 and -22.7 (ff_1v32_85c) | schematic, run N | |
 | behavioural estimate, row 3 | | 22.1 to 22.4 dB at tt with the pulse measured in the loop (Q 49, 0.81 to 0.87 T); `make estimate` runs it per corner | behavioural loop on the figures of run E (clean-clone .ci/run at commit d7f4d80) | |
-| function_typical (-10 dBFS, tt) | at least 25 dB | 37.4 dB | schematic, run K | met |
-| wakeup | at most 150 ns | 87.2 (tt), 115.0 (ss_1v08_m20c), 77.2 and 76.3 (ff); no record at ss_1v08_85c | schematic, run K | open |
-| startup | 0.99 to 1.01 | 1.000 at every corner | schematic, run K | met |
-| active_power | at most 36 mW | 17.2 mW | schematic, run K | met |
-| powerdown_current | at most 20 uA | 6.9 uA at ff_1v32_85c | schematic, run K | met |
+| function_typical (-10 dBFS, tt) | at least 25 dB | fails on the drawn core: dout crosses 17.2 to 57.4 ps from a dclk rising edge, so no record; 33.65 dB on the core's schematic | extracted core, runs ext1 to ext4; schematic, run N | open |
+| wakeup | at most 150 ns | schematic: 86.9 (tt), 115.0 (ss_1v08_m20c), 77.2 and 76.3 (ff), fails at ss_1v08_85c (no record); drawn core: missed at ss_1v08_m20c, where the divider stops and valid never rises | schematic, run N; extracted core, runs ext1 and ext4 | open |
+| startup | 0.99 to 1.01 | 1.000 at every corner | schematic, run N | met |
+| active_power | at most 36 mW | 17.2 mW | schematic, run N | met |
+| powerdown_current | at most 20 uA | 6.9 uA at ff_1v32_85c | schematic, run N | met |
 | model_sndr, model_agreement | 32 dB, 1.5 dB | model not built | | open |
-| sequencer rows | 0 failures, 0 unknown, routed, slack | bench around the model and flow not built; `make seqbench` passes 24 checks | Icarus, run K | open |
-| dac_pulse (project, dac_source bench) | at least 0.40 | 0.350 to 0.362 | schematic, run K | open |
-| dac_history (project, dac_source bench) | -1 to 1% | 2.6 to 7.0% | schematic, run K | open |
-| dac_dout_margin (project) | at least 61 ps | 118.4 to 145.3 ps | schematic, run K | met |
-| dac_pulse_loop (project) | at least 0.40 | 0.352 to 0.362 | schematic, run K | open |
-| dac_history_loop (project) | at most 1% | 4.7 to 8.3% | schematic, run K | open |
-| dac_late_switches (project) | 0 | 1 (tt), 23 (ss_1v08_m20c), 0 and 2 (ff); no record at ss_1v08_85c | schematic, run K | open |
-| applied_level (project) | at most 0.5 dB | 0.03 to 0.27 dB; no record at ss_1v08_85c | schematic, run K | open |
-| applied_level_typical (project) | at most 0.5 dB | 0.02 dB | schematic, run K | met |
-| dac_switched (project) | at most 5% | 1.5 to 2.8% (tt, ff), 9.1% (ss_1v08_m20c); no record at ss_1v08_85c | schematic, run K | open |
-| clock_quiet (project) | 0 edges | 0 where the record is read | schematic, run K | open at ss_1v08_85c |
-| feedback_sign (project) | at least 0.9 | 0.969 to 0.9995; the planted reversed-DAC fault is caught | schematic, run K | met |
+| sequencer rows | 0 failures, 0 unknown, routed, slack | bench around the model and flow not built; the reset fails: with en and bias_ok declared low from time zero the outputs stay unknown (Icarus bench by hand, signoff/pending); `make seqbench` passes 24 checks, from a falling edge of en | Icarus, run N | open |
+| dac_pulse (project, dac_source bench) | at least 0.40 | 0.350 to 0.362 | schematic, run N | open |
+| dac_history (project, dac_source bench) | -1 to 1% | 2.6 to 7.0% | schematic, run N | open |
+| dac_dout_margin (project) | at least 61 ps | 118.4 to 145.3 ps on the core's schematic; on the drawn core a late decision moves dout as close as 17.2 ps to dclk's rising edge in the loop at tt_1v20_27c, so a flop clocked by dclk can take a wrong bit | schematic, run N; extracted core, runs ext1 to ext4 | met on the schematic |
+| dac_pulse_loop (project) | at least 0.40 | 0.352 to 0.361 | schematic, run N | open |
+| dac_history_loop (project) | at most 1% | 5.6 to 9.7% | schematic, run N | open |
+| dac_late_switches (project) | 0 | 2 (tt), 14 (ss_1v08_m20c), 0 and 3 (ff); fails at ss_1v08_85c (no record) | schematic, run N | open |
+| applied_level (project) | at most 0.5 dB | 0.04 to 0.32 dB; fails at ss_1v08_85c (no record) | schematic, run N | open |
+| applied_level_typical (project) | at most 0.5 dB | 0.05 dB | schematic, run N | met |
+| dac_switched (project) | at most 5% | 1.5 to 2.8% (tt, ff), 7.9% (ss_1v08_m20c); fails at ss_1v08_85c (no record) | schematic, run N | open |
+| clock_quiet (project) | 0 edges | 0 where the record is read; fails at ss_1v08_85c (no record) | schematic, run N | open |
+| feedback_sign (project) | at least 0.9 | 0.969 to 0.9995; the planted reversed-DAC fault is caught | schematic, run N | met |
 
 The spectrum of the first cut's typical run at -10 dBFS (256 decisions, Hann) is doc/plots/spectrum_tt_m10dbfs.png,
 and the drawn cells are doc/plots/CELL_layout.png. Each loop run took 8.5 to 11.7 CPU-minutes for 235 ns
@@ -89,7 +93,7 @@ signoff/pending, each row with its reason.
 |---|---|
 | `make loop` | the whole loop on transistors at typical (`CORNER=` another), with its spectrum plot in build/loop/ |
 | `make check` | builds everything, runs the measurement tests (Python and Tcl) and the sequencer bench, then `signoff run` on each configuration in signoff/, and prints signoff/pending (`.ci/run` calls it) |
-| `make trim` | the per-corner trim search (Q 50), which writes trim/trim.spice |
+| `make trim` | the per-corner trim search (Q 50) on the tank as the macro loads it, with the core's schematic, which writes trim/trim.spice |
 | `make estimate` | after `make check`, the behavioural loop with each corner's measured tank Q, loop delay and loop pulse, beside the transistor figure of row 3 |
 | `make loop-extracted` | the trim and the whole loop on the drawn core's extraction at every corner (outside CI; 23 to 29 CPU-minutes a loop run in run ext1); results in build/extracted, recorded in sweeps/loop-extracted.md |
 | `make crossed` | each block's shortest bench at the crossed corners (outside CI); results in build/crossed.log, recorded in sweeps/crossed-corners.md |

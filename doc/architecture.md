@@ -48,8 +48,10 @@ steering pair directly (the device on tp has its gate on dp), so the sink curren
 pulls tp down (the other sign is unstable), and dout is high. dout comes from a CML-to-CMOS converter
 on L3's outputs and is retimed by a flip-flop on the converted ck1; dclk is that clock through a chain
 that copies the flop's delay, so dout changes about half a period from dclk's rising edge and is stable
-there. The clock converter is an AC-coupled push-pull stage followed by a self-biased inverter that
-restores the duty cycle.
+there. That holds on the core's schematic (dac_dout_margin in the README). On the drawn core's extraction a
+late decision moves dout as close as 17.2 ps to dclk's rising edge at tt_1v20_27c (runs ext1 to ext4 in
+sweeps/loop-extracted.md), so a flop clocked by dclk can take a wrong bit. The clock converter is an
+AC-coupled push-pull stage followed by a self-biased inverter that restores the duty cycle.
 
 ## Top ports (`kresa`)
 
@@ -57,8 +59,8 @@ restores the duty cycle.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V, one supply |
 | inp, inn | input | RF input, AC-coupled on chip by cap_cmim, biased from vcm through rppd |
-| clk_sin | input | 3.256 GHz sine, AC-coupled, driven through 50 ohm |
-| dac_sin | input | 3.256 GHz sine locked to clk_sin, 0.3 V peak open-circuit through 50 ohm in every bench, phase trimmed per corner |
+| clk_sin | input | 3.256 GHz sine, AC-coupled, 0.4 V peak open-circuit through 50 ohm in every bench |
+| dac_sin | input | 3.256 GHz sine locked to clk_sin, 0.3 V peak open-circuit through 50 ohm in every bench, leading clk_sin by the trim's dac_phase in degrees: sin(2π fs t + dac_phase) against clk_sin's sin(2π fs t), both at their sources |
 | tp, tn | inout | tank nodes, to the off-core inductor (2 x 2 nH to vdd) |
 | vtune | input | varactor bias, 0 to vdd |
 | q0 to q5 | input | Q-enhancement trim code, CMOS |
@@ -93,7 +95,7 @@ the switch drains load a tank of their own.
 |---|---|---|---|
 | tank | trim Q to about 44 | Q 50 | whole-loop runs at Q 44 and 50 read row 3 within one record's scatter (21.4 to 21.7 dB) while the pulse is near 0.37; at 44, mismatch puts 11 of 40 samples at tt_1v20_27c under Q 40 |
 | tank | 6-bit trim of about 8 uA a step | 300 uA base and 10 uA a step | ib_q follows the reference's corner spread (0.66 to 1.54 of typical), and 8 uA steps could not reach Q 50 at ss_1v08_m20c while ff_1v32_85c needed a code near zero |
-| tank | MOS varactors | PMOS in accumulation, gate on the tank node, source, drain and body on vtune | trimmed vtune lands between 0.30 and 0.46 V |
+| tank | MOS varactors | PMOS in accumulation, gate on the tank node, source, drain and body on vtune | trimmed vtune lands between 0.32 and 0.47 V |
 | gm | AC coupling by cap_cmim | 0.5 pF a side, 4.8 kohm rppd bias resistors | vcm charges both capacitors at wake-up |
 | gm | tail mirrored 16 times from a diode | the diode under a one-sixteenth replica of the input stack | with a plain diode the tail sat 10% low at ss_1v08_m20c, where its drain has 0.23 V against the diode's 0.45 V |
 | bias | 0.3 mA | about 0.75 mA at typical | a 100 uA vcm leg settles the gate common mode within the wake-up budget; the constant-gm core runs at eight units in parallel (0.42 mA) at the outputs' length and density, so that its own mismatch, which moves every ib_* together, falls from 7% to about 3% one sigma at ss_1v08_m20c |

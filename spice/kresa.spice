@@ -12,7 +12,7 @@ xsequencer vdd vss en bias_ok clk_seq en_gm en_q valid stop sequencer_io
 xwires vss tp tn ck1p ck1n ck3p ck3n isrc kresa_wires
 .ends
 
-* estimated wire loads of the macro's routing, also placed by the tank benches
+* estimated wire loads of the macro's routing, also placed by the tank decks and the trim's phase deck
 .subckt kresa_wires vss tp tn ck1p ck1n ck3p ck3n isrc
 xwire_tp tp vss cparasitic c=30f
 xwire_tn tn vss cparasitic c=30f

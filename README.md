@@ -29,9 +29,9 @@ and each design failure met, with its cause and fix, in the design notes.
 
 ## Results
 
-Run N is a clean-clone run of `.ci/run` at commit RUNCOMMIT with an empty HOME: both configurations ended
-SIGNOFF OPEN and it exited 0, in RUNMINUTES minutes on 8 cores and RUNCPU CPU-minutes, against the aim of 30 minutes
-and 180 CPU-minutes. The core (comparator and DAC switches) is drawn and is simulated from its extraction in
+Run N is a clean-clone run of `.ci/run` at commit d2c1c49 with an empty HOME and nothing else running: both
+configurations ended SIGNOFF OPEN and it exited 0, in 35.5 minutes on 8 cores and 244.4 CPU-minutes, over the aim
+of 30 minutes and 180 CPU-minutes (signoff/pending, kresa-ci-budget). The core (comparator and DAC switches) is drawn and is simulated from its extraction in
 signoff/core.toml. The loop and the other benches of signoff/kresa.toml simulate the core's schematic, which has
 had no wire estimates since the drawing, because on the extraction a loop run costs two to three times the CPU
 time. The drawn core is the product, and on its extraction the loop fails at three of the five corners (`make
@@ -76,9 +76,9 @@ lower. Open rows, with their reasons, are listed in signoff/pending.
 | feedback_sign (project) | at least 0.9 | 0.969 to 0.9995; the planted reversed-DAC fault is caught | schematic, run N | met |
 
 The spectrum of the first cut's typical run at -10 dBFS (256 decisions, Hann) is doc/plots/spectrum_tt_m10dbfs.png,
-and the drawn cells are doc/plots/CELL_layout.png. Each loop run took 8.5 to 11.7 CPU-minutes for 235 ns
-(loop_minutes in run L); the comparator's 40 samples on the extraction and its five corners took most of the
-core configuration's 12.6 minutes in run L. Noise is not in these figures: ngspice's devices
+and the drawn cells are doc/plots/CELL_layout.png. Each loop run took 11.0 to 15.4 CPU-minutes for 235 ns
+(loop_minutes in run N); the comparator's 40 samples on the extraction and its five corners took most of the
+core configuration's 14.3 minutes of simulation in run N. Noise is not in these figures: ngspice's devices
 are silent in transient, and no `.noise` estimate has been made yet.
 
 ## Commands

@@ -39,8 +39,8 @@ loop-extracted`, runs ext1 to ext4 in sweeps/loop-extracted.md): at tt_1v20_27c 
 a dclk rising edge, so no record can be read, and at both ss corners dclk stops and no bitstream comes out. The
 rows below give both views where they differ. The other blocks are schematics with junction areas from the kit's
 model defaults and estimated wire loads. The recorded trim (trim/trim.spice) is searched on the tank as the macro
-loads it in signoff/kresa.toml, with the core's schematic; on the drawn core it leaves the tank 2.4 to 2.7 MHz
-lower. Open rows, with their reasons, are listed in signoff/pending.
+loads it in signoff/kresa.toml, with the core's schematic; on the drawn core it leaves the tank 2.4 to 2.8 MHz
+lower (run N). Open rows, with their reasons, are listed in signoff/pending.
 
 | row | limit | figure | source, run | status |
 |---|---|---|---|---|

@@ -858,9 +858,9 @@ Fix: the tank and ring-down decks share benches/tank_macro.spice, which places t
 extraction where the configuration draws it) and the macro's wire estimates (kresa_wires in spice/kresa.spice),
 and the trim was searched again at every corner (run /work/runs/trim_sch). It is searched in signoff/kresa.toml,
 on the core's schematic, because its dac_phase column must suit the loop that CI runs there. The drawn core's
-wiring takes 2.4 to 2.7 MHz more, so with that trim the drawn core centres at 2439.1 to 2439.8 MHz with Q 48.3
+wiring takes 2.4 to 2.8 MHz more (2.4 to 2.7 with the earlier trim), so with that trim the drawn core centres at 2439.1 to 2439.8 MHz with Q 48.3
 to 50.2 (tank_centre_drawn_core and tank_q_drawn_core in signoff/core.toml, run /work/runs/t1_drawn); `make
 loop-extracted` searches the extraction's own trim on the same deck.
 Also seen: in that deck the core's latches need a held decision. Left alone, the operating point puts L1 on its
-symmetric, metastable solution, and the tank read Q 64 instead of 49 at ff_1v32_85c on the schematic; L1 and L3
+symmetric, metastable solution, and the tank read Q 64.4 instead of 48.5 at ff_1v32_85c on the schematic (earlier trim, single runs by hand, not kept); L1 and L3
 are held now, and the deck prints no figure unless L2 follows L1 and the sink pulls tp below tn.

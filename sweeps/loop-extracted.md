@@ -103,7 +103,8 @@ schematic, run /work/runs/trim_sch) in brackets.
 | ff_1v32_m20c | 0.415 V (0.413) | 10 (10) | 2441.7 MHz | 49.16 | 125.4 (154.8) | 121.6 uA |
 | ff_1v32_85c | 0.475 V (0.473) | 7 (7) | 2441.6 MHz | 50.44 | 121.8 (154.1) | 148.0 uA |
 
-The drawn core's wiring asks 2 to 5 mV more vtune than the schematic (2.4 to 2.7 MHz). The ss figures again come
+The drawn core's wiring asks 2 to 5 mV more vtune than the schematic; with the recorded trim it leaves the tank 2.4 to
+2.8 MHz lower (run N in the README). The ss figures again come
 from clocks that stop on the extraction, so their dac_phase and Ipk are not a trim that works.
 
 ## Run ext4: the tank centred in the macro, with the extraction's trim (run trim_ext2)
@@ -122,6 +123,6 @@ from clocks that stop on the extraction, so their dac_phase and Ipk are not a tr
 | ss_1v08_m20c | both | fails: dclk's last rising edge at 44 ns, clk_seq's at 86 ns, valid never rises | | | | | | | | |
 | ss_1v08_85c | both | fails: three rising dclk edges in the run, the last at 131 ns, so no bitstream | | | | | | | | |
 
-With the tank centred, the ff corners read 17.5 and 20.4 dB at -6 dBFS, as the schematic's loop does (17.7 dB
-at both, README); bins 66 and 67 no longer sit in the tank's notch. The loop on the drawn core fails at three of the
+With the tank centred, the drawn core reads 20.41 dB at ff_1v32_m20c and 17.47 dB at ff_1v32_85c at -6 dBFS, against
+17.75 and 17.72 dB on the core's schematic (run N in the README). The loop on the drawn core fails at three of the
 five corners as in runs ext1 to ext3.
